@@ -1,0 +1,37 @@
+# ginger-peak: build the sequencer for co-simulation, run benches and tests
+CONFIG := signoff/ginger_peak.toml
+CORNER ?= typical
+BENCH ?= chain
+BUILD := build
+IVERILOG := iverilog -g2012
+
+.PHONY: all rtl chain bench sequencer-test test lock clean
+
+all: chain
+
+rtl: $(BUILD)/sequencer_cosim.vvp
+
+$(BUILD)/sequencer_cosim.vvp: benches/sequencer_cosim.sv benches/tester.sv rtl/sequencer.sv
+	mkdir -p $(BUILD)
+	$(IVERILOG) -s sequencer_cosim -o $@ $^
+
+chain: rtl
+	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+sequencer-test:
+	mkdir -p $(BUILD)
+	$(IVERILOG) -o $(BUILD)/sequencer_test.vvp rtl/sequencer.sv tests/sequencer_test.sv
+	vvp -n $(BUILD)/sequencer_test.vvp
+
+test: rtl
+	tclsh tests/run_all.tcl
+
+# while developing only: CI compares the lock through signoff run
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,189 @@
+// Event sequencer for the two hold cells of one channel.
+module sequencer (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic trigger,
+    input  logic read_done,
+    input  logic test_mode,
+    output logic valid,
+    output logic read_cell,
+    output logic lost,
+    output logic pileup,
+    output logic sample_a,
+    output logic sample_b,
+    output logic bleed_a,
+    output logic bleed_b,
+    output logic select_b,
+    output logic atest_en,
+    output logic csa_reset,
+    output logic csa_fast
+);
+
+    // Cell modes, coded as {sample, bleed} so the controls come straight from flops
+    localparam logic [1:0] TRACK = 2'b11;
+    localparam logic [1:0] PEAK  = 2'b10;
+    localparam logic [1:0] HOLD  = 2'b00;
+
+    localparam int PEAK_CYCLES    = 20;
+    localparam int RECOVER_CYCLES = 20;
+    localparam int RESET_CYCLES   = 100;
+    localparam int FAST_CYCLES    = 500;
+
+    // The reset synchroniser takes two cycles after rst_n rises, so the start-up
+    // counter stops that much earlier to keep both windows referred to rst_n.
+    localparam int SYNC_CYCLES    = 2;
+
+    // RESET SYNCHRONISER
+    logic [1:0] reset_pipe;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_pipe <= 2'b00;
+        else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+    assign reset_n = reset_pipe[1];
+
+    // INPUT SYNCHRONISERS
+    // These flops have no reset, so they follow both pins through reset and the
+    // edge history starts from the synchronised level. A comparator that is
+    // already high at reset release then gives no edge.
+    logic [1:0] trigger_pipe;     // [0] metastable, [1] synchronised
+    logic       trigger_last;
+    logic [2:0] read_pipe;        // [0] metastable, [1] synchronised, [2] one cycle later
+    logic       read_last;
+
+    always_ff @(posedge clk) begin
+        trigger_pipe <= {trigger_pipe[0], trigger};
+        trigger_last <= trigger_pipe[1];
+        read_pipe    <= {read_pipe[1:0], read_done};
+        read_last    <= read_pipe[2];
+    end
+
+    // START-UP WINDOWS
+    logic [8:0] startup_count;
+    logic       armed;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            startup_count <= '0;
+            csa_reset     <= 1'b1;
+            csa_fast      <= 1'b1;
+        end else begin
+            if (csa_fast)
+                startup_count <= startup_count + 1'b1;
+            if (startup_count == 9'(RESET_CYCLES - SYNC_CYCLES - 1))
+                csa_reset <= 1'b0;
+            if (startup_count == 9'(FAST_CYCLES - SYNC_CYCLES - 1))
+                csa_fast <= 1'b0;
+        end
+
+    assign armed = !csa_fast;
+
+    // EVENTS
+    logic trigger_edge;
+    logic read_accept;
+
+    assign trigger_edge = armed && trigger_pipe[1] && !trigger_last;
+
+    // A read counts once the synchronised pin has been high for two cycles.
+    assign read_accept = valid && read_pipe[2] && read_pipe[1] && !read_last;
+
+    // CELL STATE
+    logic [1:0][1:0] mode;        // per cell, index 0 is cell A
+    logic [1:0][4:0] recover;     // tracking cycles left after a release
+    logic [4:0]      peak_count;
+    logic            active;
+    logic            shown;
+
+    logic [1:0][1:0] mode_next;
+    logic [1:0][4:0] recover_next;
+    logic [4:0]      peak_count_next;
+    logic            active_next;
+    logic            shown_next;
+    logic            lost_next;
+    logic            pileup_next;
+    logic            valid_next;
+
+    always_comb begin
+        mode_next       = mode;
+        recover_next    = recover;
+        peak_count_next = peak_count;
+        active_next     = active;
+        shown_next      = shown;
+        lost_next       = lost;
+        pileup_next     = pileup;
+
+        for (int i = 0; i < 2; i++)
+            if (recover[i] != '0)
+                recover_next[i] = recover[i] - 1'b1;
+
+        // End of the peak window
+        if (mode[active] == PEAK) begin
+            if (peak_count == 5'(PEAK_CYCLES - 1)) begin
+                mode_next[active] = HOLD;
+                active_next       = test_mode ? 1'b0 : !active;
+            end else begin
+                peak_count_next = peak_count + 1'b1;
+            end
+        end
+
+        // Readout of the oldest held cell
+        // A read clears lost and pileup, so the flags cover the events since the
+        // previous read. An event in the same cycle as the read sets them again.
+        if (read_accept) begin
+            mode_next[shown]    = TRACK;
+            recover_next[shown] = 5'(RECOVER_CYCLES);
+            lost_next           = 1'b0;
+            pileup_next         = 1'b0;
+        end
+
+        // The mux moves on only when its cell stops holding, so it always shows the oldest
+        if (mode_next[shown] != HOLD && mode_next[!shown] == HOLD)
+            shown_next = !shown;
+
+        // Trigger, seen against the cell that is active after this cycle's hold
+        if (trigger_edge) begin
+            if (mode_next[active_next] == TRACK && recover_next[active_next] == '0) begin
+                mode_next[active_next] = PEAK;
+                peak_count_next        = '0;
+            end else if (mode_next[active_next] == PEAK) begin
+                pileup_next = 1'b1;
+            end else begin
+                lost_next = 1'b1;
+            end
+        end
+    end
+
+    assign valid_next = mode_next[0] == HOLD || mode_next[1] == HOLD;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            mode       <= {TRACK, TRACK};
+            recover    <= '0;
+            peak_count <= '0;
+            active     <= 1'b0;
+            shown      <= 1'b0;
+            valid      <= 1'b0;
+            lost       <= 1'b0;
+            pileup     <= 1'b0;
+        end else begin
+            mode       <= mode_next;
+            recover    <= recover_next;
+            peak_count <= peak_count_next;
+            active     <= active_next;
+            shown      <= shown_next;
+            valid      <= valid_next;
+            lost       <= lost_next;
+            pileup     <= pileup_next;
+        end
+
+    // OUTPUTS
+    assign sample_a  = mode[0][1];
+    assign bleed_a   = mode[0][0];
+    assign sample_b  = mode[1][1];
+    assign bleed_b   = mode[1][0];
+    assign select_b  = shown;
+    assign read_cell = shown;
+    assign atest_en  = test_mode;
+
+endmodule
