@@ -9,11 +9,12 @@ IVERILOG := iverilog -g2012
 
 all: chain
 
-rtl: $(BUILD)/sequencer_cosim.vvp
+rtl: $(BUILD)/chain_logic.spice
 
-$(BUILD)/sequencer_cosim.vvp: benches/sequencer_cosim.sv benches/tester.sv rtl/sequencer.sv
+# the sequencer and tester as event-driven gates for the channel benches
+$(BUILD)/chain_logic.spice: benches/logic_netlist.tcl benches/chain_logic.sv benches/tester.sv rtl/sequencer.sv
 	mkdir -p $(BUILD)
-	$(IVERILOG) -s sequencer_cosim -o $@ $^
+	yosys -q -c benches/logic_netlist.tcl
 
 chain: rtl
 	signoff sim $(CONFIG) chain --corner $(CORNER)

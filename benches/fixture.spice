@@ -2,21 +2,22 @@
 .include $ROOT/benches/detector.spice
 
 .subckt fixture in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en
-+ csa_reset csa_fast vdda vddd ileak=1n vth_offset=11m
++ csa_reset csa_fast vdda vddd ileak=1n vth_offset=11m ramp=0
 * SUPPLIES
-vsupply_a supply_a 0 {vdd}
+* ramp=1 brings supplies and references up from zero in 10 us, as at power-up
+vsupply_a supply_a 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
 rsupply_a supply_a vdda 1
-vsupply_d supply_d 0 {vddd}
+vsupply_d supply_d 0 pwl(0 {vddd*(1-ramp)} 10u {vddd})
 rsupply_d supply_d vddd 1
 
 * REFERENCES
 * ibias comes from the chip's reference mirror, a current source with finite output resistance
-iref vdda ibias 10u
+iref vdda ibias pwl(0 {10u*(1-ramp)} 10u 10u)
 rref vdda ibias 10meg
-vbl_ref vbl_ref 0 0.7
+vbl_ref vbl_ref 0 pwl(0 {0.7*(1-ramp)} 10u 0.7)
 rbl vbl_ref vbl 1k
 cbl vbl 0 10p
-vth_ref vth_ref 0 {0.7 - vth_offset}
+vth_ref vth_ref 0 pwl(0 {(0.7-vth_offset)*(1-ramp)} 10u {0.7-vth_offset})
 rth vth_ref vth 1k
 cth vth 0 10p
 
@@ -45,9 +46,3 @@ cout out 0 10p
 catest atest 0 10p
 ctrigger trigger 0 10f
 .ends
-
-* CSA OPERATING POINT
-* The CSA has a second, latched solution (out low, in near 1.9 V), so the operating point starts from the working one.
-.nodeset v(in)=0.70 v(xbench.xdut.csa_out)=0.576 v(xbench.xdut.xcsa.hz)=1.36 v(xbench.xdut.xcsa.fold)=2.32
-+ v(xbench.xdut.xcsa.gc)=2.63 v(xbench.xdut.xcsa.ksr)=1.0 v(xbench.xdut.xcsa.ksb)=1.0 v(xbench.xdut.xcsa.nda)=0.75
-+ v(xbench.xdut.xcsa.nbd)=0.75 v(xbench.xdut.xcsa.nba)=0.75

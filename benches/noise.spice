@@ -24,10 +24,12 @@ tran 2n 4u
 meas tran base find v(xbench.xdut.shaped) at=0.9u
 meas tran peak max v(xbench.xdut.shaped) from=1u to=4u
 let volts_per_electron = (peak - base) / 6241.5
+delete all
 noise v(xbench.xdut.shaped) iq dec 20 100 1g
 setplot noise2
 let enc_electrons = onoise_total / tran1.volts_per_electron
-echo "noise_uv = $&onoise_total"
+let noise_uv = onoise_total * 1e6
+echo "noise_uv = $&noise_uv"
 echo "enc_electrons = $&enc_electrons"
 .endc
 .end

@@ -31,7 +31,8 @@ alterparam second=0
 reset
 tran 5n 12u
 meas tran a_alone find v(out) at=10.4u
-alterparam first=0 second=15
+alterparam first=0
+alterparam second=15
 reset
 tran 5n 12u
 meas tran b_alone find v(out) at=11.9u

@@ -1,17 +1,18 @@
-# Phase margins of the channel's feedback loops by Middlebrook voltage injection in copies of the real blocks.
-# usage (from the project root, under signoff): tclsh benches/stability.tcl
+# Phase margins of the channel's feedback loops by voltage and current injection in copies of the real blocks.
+# usage (from the project root, under signoff): tclsh benches/stability.tcl [LOOP ...]
 
 # LOOPS
 # Each loop breaks one net of one block. The listed devices (NAME, or NAME:PIN with PIN one of d g s b or a
 # position) move to a new net, which is the driving side of the break when side is drive and the load side
 # when side is load. The figure is the worst over the probed instances and the leakage values.
+# In hold the hold node has no DC path of its own, so anchor ties it to the cell input through 1 Tohm.
 set loops {
     csa_main {
         figure csa block csa source netlist net out side drive devices {xmfol xmfsk}
         probes {xbench.xdut.xcsa} state track leakage {1n} sweep {1e3 1e10}
     }
     leakage_loop {
-        figure leakage_loop block csa source netlist net out side load devices {xmrb:g xmba:g}
+        figure leakage_loop block csa source netlist net out side load devices {xmrb:g xmba:g xmfa:g}
         probes {xbench.xdut.xcsa} state track leakage {10p 1n 5n} sweep {1 1e8}
     }
     shaper_stage1 {
@@ -73,10 +74,11 @@ proc read_loop_table {path} {
     return $table
 }
 
-# Crossover and phase margin of a loop gain T. The phase starts in (-270, 90] so that a type-2 loop
-# starts near -180 even when its first point lies just past it, and is unwrapped upward from there.
-# Where |T| falls through 1 more than once, the smallest margin is kept. A loop whose gain stays below 1
-# has no crossover: it is reported with crossover 0 and margin 180, and a note says so.
+# Crossover and phase margin of a loop gain T, taken where |T| first falls through 1. The phase starts in
+# (-270, 90] so that a type-2 loop starts near -180 even when its first point lies just past it, and is
+# unwrapped upward from there. Above the crossover, voltage injection reads the ratio of the two sides'
+# impedances rather than T, so later crossings are only listed. A loop whose gain stays below 1 has no
+# crossover: it is reported with crossover 0 and margin 180, and a note says so.
 proc loop_margin {table} {
     set pi [expr {acos(-1.0)}]
     set magnitudes {}
@@ -98,7 +100,7 @@ proc loop_margin {table} {
         lappend phases $phase
     }
 
-    set result {}
+    set crossings {}
     for {set i 1} {$i < [llength $table]} {incr i} {
         set m0 [lindex $magnitudes [expr {$i - 1}]]
         set m1 [lindex $magnitudes $i]
@@ -108,24 +110,23 @@ proc loop_margin {table} {
         set p0 [lindex $phases [expr {$i - 1}]]
         set p1 [lindex $phases $i]
         set t [expr {log($m0) / (log($m0) - log($m1))}]
-        set crossover [expr {exp(log($f0) + $t * (log($f1) - log($f0)))}]
-        set margin [expr {180.0 + $p0 + $t * ($p1 - $p0)}]
-        if {$result eq "" || $margin < [dict get $result margin_deg]} {
-            set result [dict create crossover_hz $crossover margin_deg $margin note ""]
-        }
+        lappend crossings [expr {exp(log($f0) + $t * (log($f1) - log($f0)))}] [expr {180.0 + $p0 + $t * ($p1 - $p0)}]
     }
 
+    if {[llength $crossings] > 0} {
+        lassign $crossings crossover margin
+        set later {}
+        foreach {frequency -} [lrange $crossings 2 end] { lappend later $frequency }
+        return [dict create crossover_hz $crossover margin_deg $margin later $later note ""]
+    }
     if {[lindex $magnitudes end] >= 1.0} {
         error [format "loop gain is still %.3g at %.4g Hz, the top of the sweep" \
             [lindex $magnitudes end] [lindex $table end 0]]
     }
-    if {$result eq ""} {
-        set peak [tcl::mathfunc::max {*}$magnitudes]
-        set result [dict create crossover_hz 0.0 margin_deg 180.0 \
-            note [format "loop gain stays below 1 (at most %.3g) from %.4g to %.4g Hz, so there is no crossover" \
-            $peak [lindex $table 0 0] [lindex $table end 0]]]
-    }
-    return $result
+    set peak [tcl::mathfunc::max {*}$magnitudes]
+    return [dict create crossover_hz 0.0 margin_deg 180.0 later {} \
+        note [format "loop gain stays below 1 (at most %.3g) from %.4g to %.4g Hz, so there is no crossover" \
+        $peak [lindex $table 0 0] [lindex $table end 0]]]
 }
 
 # The entry of smallest margin among {name result} pairs
@@ -184,7 +185,7 @@ proc find_subckt {path name} {
     error "subcircuit $name not found in $path"
 }
 
-# Positions of the nodes of a device line
+# Positions of the nodes of a device line, empty for a line of another kind
 proc node_range {words} {
     set kind [string index [lindex $words 0] 0]
     switch -- $kind {
@@ -201,7 +202,7 @@ proc node_range {words} {
             }
             return [list 1 [expr {$model - 1}]]
         }
-        default { error "cannot read the nodes of [lindex $words 0]" }
+        default { return {1 0} }
     }
 }
 
@@ -227,6 +228,7 @@ proc break_loop {ports body block net side devices anchor} {
         if {[dict exists $listed $name]} {
             set pin [dict get $listed $name]
             set count [expr {$last - $first + 1}]
+            if {$count == 0} { error "$block: cannot read the nodes of $name" }
             if {$pin eq ""} {
                 set positions {}
                 for {set i $first} {$i <= $last} {incr i} {
@@ -256,12 +258,10 @@ proc break_loop {ports body block net side devices anchor} {
     }
     if {$others == 0 && $net ni $ports} { error "$block: nothing is left on $net, so the break would float" }
 
-    # The 1 V injection runs from the driving side to the load side.
-    if {$side eq "drive"} {
-        lappend broken "vloopbreak $net $new dc 0 ac 1"
-    } else {
-        lappend broken "vloopbreak $new $net dc 0 ac 1"
-    }
+    # The 1 V injection runs from the driving side to the load side, and the 1 A injection enters the load side.
+    set load [expr {$side eq "drive" ? $net : $new}]
+    set drive [expr {$side eq "drive" ? $new : $net}]
+    lappend broken "vloopbreak $load $drive dc 0 ac 1" "iloopbreak 0 $load dc 0 ac 0"
     if {[llength $anchor] == 2} {
         lappend broken "ranchor [join $anchor] 1t"
     }
@@ -269,9 +269,9 @@ proc break_loop {ports body block net side devices anchor} {
     return [list $text $new]
 }
 
-# Loop gain from the new net alone, so that port nets need no path in the parent. With the driving
-# side new, v(load) = v(new) + 1; with the load side new, v(drive) = v(new) - 1.
-proc loop_expression {side vector} {
+# Voltage return ratio from the new net alone, so that port nets need no path in the parent. With the
+# driving side new, v(load) = v(new) + 1; with the load side new, v(drive) = v(new) - 1.
+proc voltage_ratio {side vector} {
     if {$side eq "drive"} {
         return "-$vector/($vector + 1)"
     }
@@ -291,7 +291,16 @@ proc write_file {path text} {
     close $handle
 }
 
-# One deck: op with the leakage check, then ac. Writes one loop table for each probe.
+# SPICE number with a scale suffix
+proc spice_number {text} {
+    if {![regexp -nocase {^([-+0-9.e]+)(meg|[fpnumk])?$} $text -> mantissa suffix]} { error "not a number: $text" }
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6}
+    set scale [expr {$suffix eq "" ? 1.0 : [dict get $scales [string tolower $suffix]]}]
+    expr {$mantissa * $scale}
+}
+
+# One deck, one operating point: ac, then the leakage that the detector applied at that point.
+# Writes one loop table for each probe.
 proc run_deck {tag subckt side new loop leakage} {
     global env root states points_per_decade design_files
     set folder $env(SIGNOFF_DIR)
@@ -315,34 +324,59 @@ proc run_deck {tag subckt side new loop leakage} {
     dict for {pin level} [dict get $states [dict get $loop state]] {
         append text "v$pin $pin 0 [expr {$level ? "{vddd}" : 0}]\n"
     }
-    append text "\n.include [file join $root benches leakage_check.spice]\n\n"
+    append text "\n"
 
     lassign [dict get $loop sweep] start stop
     set decades [expr {round(log10($stop / $start))}]
-    append text ".control\nsave"
-    foreach probe [dict get $loop probes] { append text " $probe.$new" }
-    append text "\nac dec $points_per_decade $start $stop\n"
+    # Voltage injection alone reads T (1 + r) + r, where r is the ratio of the driving to the load impedance,
+    # and r is not small near the crossover of the CSA and at the amplifier outputs. A second run injects
+    # current, and the two return ratios combine into T with r removed.
+    set probes [dict get $loop probes]
+    append text ".control\nac dec $points_per_decade $start $stop\n"
+    foreach probe $probes {
+        set index [lsearch $probes $probe]
+        append text "let voltage$index = [voltage_ratio $side v($probe.$new)]\n"
+        append text "alter v.$probe.vloopbreak acmag=0\nalter i.$probe.iloopbreak acmag=1\n"
+    }
+    append text "ac dec $points_per_decade $start $stop\n"
     set tables {}
-    foreach probe [dict get $loop probes] {
+    foreach probe $probes {
+        set index [lsearch $probes $probe]
         set table [file join $folder $tag.[lindex [split $probe .] end].dat]
         file delete $table
-        append text "let loop = [loop_expression $side v($probe.$new)]\nwrdata $table loop\n"
+        set through "i(v.$probe.vloopbreak)"
+        append text "let current$index = $through/(1 - $through)\n"
+        append text "let loop$index = (ac1.voltage$index * current$index - 1)/(ac1.voltage$index + current$index + 2)\n"
+        append text "wrdata $table loop$index\n"
         lappend tables $probe $table
     }
+    append text "let leakage = -@d.xbench.xdetector.dleak\[id\]\necho \"applied_leakage = \$&leakage\"\n"
     append text ".endc\n.end\n"
     write_file $deck $text
 
     set started [clock milliseconds]
-    set code [catch {exec ngspice -b $deck >& $log} message]
+    set code [catch {exec ngspice -b $deck > $log 2> $log.err} message]
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     if {$code} { error "ngspice failed on $tag ($message), see $log" }
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
+    set output ""
+    foreach path [list $log $log.err] {
+        set handle [open $path]
+        append output [read $handle]
+        close $handle
+    }
     foreach pattern {{(?n)^\s*error} {(?n)aborted} {(?n)^ERROR}} {
         if {[regexp -nocase $pattern $output match]} { error "ngspice reported '$match' on $tag, see $log" }
     }
-    puts [format "# %s ran in %.1f s" $tag $seconds]
+
+    # ngspice's gmin of 1 pS across the detector junction adds about 3 pA, which matters only at 10 pA.
+    if {![regexp -line {^applied_leakage = (\S+)} $output -> applied] || ![string is double -strict $applied]} {
+        error "no applied leakage in $log"
+    }
+    set asked [spice_number $leakage]
+    if {abs($applied - $asked) > 0.05 * $asked + 5e-12} {
+        error [format "%s: the detector leaks %.4g A, %s was asked" $tag $applied $leakage]
+    }
+    puts [format "# %s ran in %.1f s, detector leakage %.4g A" $tag $seconds $applied]
     return $tables
 }
 
@@ -361,6 +395,15 @@ if {[info script] eq $::argv0} {
     close $handle
     write_file [file join $env(SIGNOFF_DIR) .spiceinit] "$init\nset num_threads=1\n"
     cd $env(SIGNOFF_DIR)
+
+    # a subset of the loops while designing
+    set all_loops $loops
+    if {[llength $argv] > 0} {
+        foreach name $argv {
+            if {![dict exists $loops $name]} { fail "no loop $name, the loops are [dict keys $loops]" }
+        }
+        set loops [dict filter $loops script {name -} { expr {$name in $argv} }]
+    }
 
     set failures 0
     set results {}
@@ -397,6 +440,9 @@ if {[info script] eq $::argv0} {
                     incr failures
                     continue
                 }
+                foreach frequency [dict get $result later] {
+                    puts [format "# %s at %s: |T| falls through 1 again at %.4g Hz" $tag $probe $frequency]
+                }
                 dict lappend results [dict get $loop figure] [list "$tag at $probe" $result]
                 dict lappend results $tag [list "$tag at $probe" $result]
             }
@@ -406,17 +452,19 @@ if {[info script] eq $::argv0} {
     # FIGURES
     # A group is printed only when every one of its runs gave a margin.
     set expected {}
-    dict for {name loop} $loops {
+    dict for {name loop} $all_loops {
         foreach leakage [dict get $loop leakage] {
             set tag [expr {[llength [dict get $loop leakage]] > 1 ? "${name}_$leakage" : $name}]
-            foreach group [list [dict get $loop figure] $tag] {
-                dict incr expected $group [llength [dict get $loop probes]]
-            }
+            set runs [llength [dict get $loop probes]]
+            dict incr expected [dict get $loop figure] $runs
+            if {[dict exists $loops $name]} { dict incr expected $tag $runs }
         }
     }
     dict for {group count} $expected {
         if {![dict exists $results $group] || [llength [dict get $results $group]] != $count} {
-            if {$group in $figures} { puts stderr "stability: ${group}_phase_margin_deg cannot be computed" }
+            if {$group in $figures && [llength $argv] == 0} {
+                puts stderr "stability: ${group}_phase_margin_deg cannot be computed"
+            }
             continue
         }
         lassign [worst_margin [dict get $results $group]] where result

@@ -19,15 +19,15 @@ vcsa_reset csa_reset 0 0
 vcsa_fast csa_fast 0 0
 
 .control
-save trigger xbench.vddd xbench.xdut.xtrigger.fast
+save trigger vddd xbench.xdut.xtrigger.fast
 tran 2n 5u
 meas tran rest max v(trigger) from=0.5u to=1.99u
 meas tran fired max v(trigger) from=2u to=3u
 meas tran after find v(trigger) at=5u
 meas tran fast_rest find v(xbench.xdut.xtrigger.fast) at=1.9u
 meas tran fast_peak min v(xbench.xdut.xtrigger.fast) from=2u to=3u
-let half = v(xbench.vddd)[0] / 2
-let faults = (rest > half) + (fired < half) + (after > half)
+let half = v(vddd)[0] / 2
+let faults = (rest gt half) + (fired lt half) + (after gt half)
 let margin_mv = (fast_rest - fast_peak) * 1000
 echo "fast_stage_1fc_mv = $&margin_mv"
 echo "faults = $&faults"

@@ -10,7 +10,12 @@ xmncn vcn vcn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 
 * INPUT STAGE
 xm1 fold in vss vss sg13_hv_nmos w=200u l=0.6u ng=10 as=44p ad=38p ps=244.4u pd=203.8u       $ 200 uA, gm for 2 nV/rtHz
-xmp1 fold vpb vdda vdda sg13_hv_pmos w=180u l=1u ng=10 as=39.6p ad=34.2p ps=220.4u pd=183.8u  $ 225 uA
+xmp1 fold vpbf vdda vdda sg13_hv_pmos w=180u l=1u ng=10 as=39.6p ad=34.2p ps=220.4u pd=183.8u  $ 225 uA
+
+* The 22.5x mirror would copy the bias diode's noise into the input branch, doubling the ENC,
+* so its gate line is filtered near 25 kHz, well under the shaper's band.
+xrpf vpb vpbf vss rppd w=1u l=2335.13u    $ 600 kohm, no DC current
+xmpf vdda vpbf vdda vdda sg13_hv_pmos w=50u l=50u ng=1 as=17p ad=17p ps=100.68u pd=100.68u   $ about 10 pF gate capacitor
 xmp2 fold vcp hz vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u     $ 25 uA cascode
 xmn4 hz vcn ncs vss sg13_hv_nmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u     $ cascode
 xmn3 ncs ib vss vss sg13_hv_nmos w=12.5u l=2u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u     $ 25 uA
@@ -36,51 +41,97 @@ xmk2 krb kra vdda vdda sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u
 xmkb krb krb vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmk3 krc krb vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ 1 nA
 xmkc krc krc vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmkf1 krf ib vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ 1 uA
-xmkf krf krf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * RETURN TRANSCONDUCTOR
-xmtr ksr krc vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ Is = 70 pA
-xmtrf ksrf kra vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 6 nA in fast mode
-xmsrf ksr fastb ksrf vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmtr ksr krc vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ Is = 68 pA in both modes
 xmra in vref ksr vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrb nda out ksr vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmda nda nda ndb vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ stacked diode keeps both drains near in
-xmdb ndb ndb vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmoa in nda noc vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmob noc ndb vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmda nda nda vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ small area, fast recovery
+xmoa in nda vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* COMPENSATION INTEGRATOR
-xmtb ksb krc vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ two units, 140 pA
-xmtb2 ksb krc vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmtbf ksbf krf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ two units, 2 uA in fast mode
-xmtbf2 ksbf krf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmsbf ksb fastb ksbf vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmba nba out ksb vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbb nbd vref ksb vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbx nba nba nbx vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ dummy load, pair drains alike
-xmby nbx nbx vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbd nbd nbd nbe vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbe nbe nbe vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbo gc nbd nbf vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbf nbf nbe vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmi0 gc krc vdda vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ one unit, half of tail
-xmi0f ni0f krf vdda vdda sg13_hv_pmos w=20u l=20u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xmsi0f gc fastb ni0f vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* INTEGRATOR TAIL
+* The tail is half the current of xmrb, so the integrator stops while out is
+* well above vref and an event winds up little charge on gc.
+xmwt kwd nda vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ half of xmda
+xmwd kwd kwd vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmwm ksb kwd vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmwf ksb krc nwf vdda sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ 0.7 pA floor, ends a saturated return
+xmwg nwf nwf vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ degeneration for the floor
+
+* INTEGRATOR
+xmba nba out ksb vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ minimum area on every pA node
+xmbb nbd vref ksb vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbx nba nba vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbd nbd nbd vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbo gc nba vss vss sg13_hv_nmos w=0.53u l=2u ng=1 as=0.18p ad=0.18p ps=1.74u pd=1.74u       $ offset matched to the fast integrator
+xmbp kpo nbd vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpd kpo kpo vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpo gc kpo vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* FAST MODE HOLD
+* The fast integrator stays on for about 100 us after csa_fast falls, so the
+* return pair has recovered from reset before gc is left to the slow loop.
+xmdl ndl krb vss vss sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u       $ 8 nA ramp after csa_fast falls
+xmdr ndl fastb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcdl ndl vss cap_cmim w=18.26u l=18.26u    $ 0.5 pF
+xmi1n nh1 ndl vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ long, low crossover current
+xmi1p nh1 ndl vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmi2n nh2 nh1 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ two gain stages, sharp edges
+xmi2p nh2 nh1 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmi3n nh3 nh2 vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmi3p nh3 nh2 vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlsh nh3 fbi fi vdda vddd vss level_shifter    $ matched edges for both polarities
+
+* FAST INTEGRATOR
+* Runs only in fast mode with csa_reset low. The return pair keeps its
+* normal Is, so no fast-mode current has to be handed over to gc when csa_fast falls.
+xmff ksfs vpb vdda vdda sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u     $ 2.2 uA
+xmfs ksfr fbi ksfs vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfn ksf rst ksfr vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfa nfa out ksf vdda sg13_hv_pmos w=40u l=1u ng=4 as=10.2p ad=7.6p ps=62.04u pd=41.52u     $ near weak inversion
+xmfb nfb vref ksf vdda sg13_hv_pmos w=40u l=1u ng=4 as=10.2p ad=7.6p ps=62.04u pd=41.52u
+xmfx nfa nfa vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ small outputs, little charge at turn-off
+xmfd nfb nfb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfo gc nfa vss vss sg13_hv_nmos w=1.06u l=1u ng=1 as=0.36p ad=0.36p ps=2.8u pd=2.8u          $ offset matched to the slow integrator
+xmfp nfp nfb vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfq nfp nfp vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmfr gc nfp vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* FAST INTEGRATOR OFF STATE
+xmka1 nfa fbi vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmka2 nfb fbi vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmka3 nfp fi vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkr1 nfa rst vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkr2 nfb rst vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkr3 nfp rstb vdda vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmks1 ksf fbi vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmks2 ksf rst vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmdm gc fbi gc vdda sg13_hv_pmos w=0.72u l=1u ng=1 as=0.24p ad=0.24p ps=2.12u pd=2.12u      $ cancels the turn-off charge of xmfo, xmfr
 
 * COMPENSATION DEVICE AND NODE
-xmc in gc vdda vdda sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ long, lower gm at 5 nA
-xmcc vss gc vss vss sg13_hv_nmos w=70u l=70u ng=1 as=23.8p ad=23.8p ps=140.7u pd=140.7u      $ MOS capacitor, 21 pF in inversion
+* An NMOS follower sources the leakage, so gc at rest (0 V) leaves it off.
+* Its gate-source capacitance to in is the proportional path of the fast loop.
+xmc vdda gc in vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ long, 17 nS at 1 nA
+xmcc vss gc vss vss sg13_hv_nmos w=70u l=70u ng=1 as=23.8p ad=23.8p ps=140.7u pd=140.7u      $ MOS capacitor, 21 pF
+xmsu vdda hz gc vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ lifts gc only with out near its rail
 
 * PARK DURING RESET
-xmrep gcp gcp vdda vdda sg13_hv_pmos w=50u l=4u ng=1 as=17p ad=17p ps=100.7u pd=100.7u       $ replica of xmc near 1 nA
-xmprk gcp rst nprk vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ reset only
-xmprk2 nprk ib vss vss sg13_hv_nmos w=0.5u l=3.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 0.6 uA
-xmpsw gc rstb gcp vdda sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmprk nprk vpb vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ 5 uA, charges 21 pF in reset
+xmprs gcp rstb nprk vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrep gcp gcp nrep vss sg13_hv_nmos w=16u l=3u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u        $ parks gc at 1.58 V, about 3 nA
+xmrep2 nrep nrep vss vss sg13_hv_nmos w=24u l=3u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmpsw gc rst gcp vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * WIRE ESTIMATES
 cwin in vss 50f
 cwhz hz vss 10f
 cwout out vss 30f
 cwfold fold vss 10f
+cwgc gc vss 20f
+cwpa nda vss 2f    $ pA nodes, local wiring only
+cwpb ksb vss 2f
+cwpc nba vss 2f
+cwpd nbd vss 2f
+cwpe kpo vss 2f
+cwpf kwd vss 2f
 .ends

@@ -29,6 +29,10 @@ module sequencer (
     localparam int RESET_CYCLES   = 100;
     localparam int FAST_CYCLES    = 500;
 
+    // The CSA keeps its fast integrator on for about 130 us after csa_fast falls, and
+    // events in that time read low, so triggers are ignored until 250 us after rst_n.
+    localparam int ARM_CYCLES     = 2500;
+
     // The reset synchroniser takes two cycles after rst_n rises, so the start-up
     // counter stops that much earlier to keep both windows referred to rst_n.
     localparam int SYNC_CYCLES    = 2;
@@ -60,24 +64,25 @@ module sequencer (
     end
 
     // START-UP WINDOWS
-    logic [8:0] startup_count;
-    logic       armed;
+    logic [11:0] startup_count;
+    logic        armed;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             startup_count <= '0;
             csa_reset     <= 1'b1;
             csa_fast      <= 1'b1;
+            armed         <= 1'b0;
         end else begin
-            if (csa_fast)
+            if (!armed)
                 startup_count <= startup_count + 1'b1;
-            if (startup_count == 9'(RESET_CYCLES - SYNC_CYCLES - 1))
+            if (startup_count == 12'(RESET_CYCLES - SYNC_CYCLES - 1))
                 csa_reset <= 1'b0;
-            if (startup_count == 9'(FAST_CYCLES - SYNC_CYCLES - 1))
+            if (startup_count == 12'(FAST_CYCLES - SYNC_CYCLES - 1))
                 csa_fast <= 1'b0;
+            if (startup_count == 12'(ARM_CYCLES - SYNC_CYCLES - 1))
+                armed <= 1'b1;
         end
-
-    assign armed = !csa_fast;
 
     // EVENTS
     logic trigger_edge;

@@ -103,7 +103,7 @@ module sequencer_test;
             begin @(negedge csa_reset); reset_fall = $realtime; end
             begin @(negedge csa_fast);  fast_fall  = $realtime; end
         join_none
-        cycles(505);
+        cycles(2505);
     endtask
 
     // Event to the active cell, checked for peak mode within 0.5 us and for hold after the window
@@ -141,7 +141,7 @@ module sequencer_test;
         $display("      csa_reset %0.3f us, csa_fast %0.3f us",
                  (reset_fall - release_time) / 1000.0, (fast_fall - release_time) / 1000.0);
 
-        // Events are ignored while csa_fast is high
+        // Events are ignored while csa_fast is high, and until the CSA has settled at 250 us
         rst_n = 1'b0;
         cycles(5);
         rst_n = 1'b1;
@@ -149,6 +149,11 @@ module sequencer_test;
         fire();
         cycles(30);
         check("start-up: trigger during fast settle ignored",
+              mode_a() == TRACK && mode_b() == TRACK && !valid && !lost && !pileup);
+        cycles(2000);
+        fire();
+        cycles(30);
+        check("start-up: trigger at 233 us, before the CSA has settled, ignored",
               mode_a() == TRACK && mode_b() == TRACK && !valid && !lost && !pileup);
         cycles(200);
         check("start-up: atest_en low without test mode", !atest_en);

@@ -1,5 +1,6 @@
 # Known answers for the stability bench's crossover and phase margin.
-# The answers were solved separately in closed form: |T| = 1 as a polynomial in f^2, then the phase by arctangents.
+# The answers were solved separately: |T| = 1 as a polynomial in f^2 and the phase by arctangents, or for the
+# injection floor by bisection on a fine grid.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches stability.tcl]
@@ -51,6 +52,13 @@ expect two_pole_60 866025 60.0662
 expect two_pole_20 373056 22.0579
 expect type2_zero 12.841 51.3545
 expect type2_lag 1013.25 88.5148
+expect injection_floor 820062 64.2508
+
+# the later crossing, near 990 MHz, is listed and does not count
+set result [loop_margin [read_loop_table [case_path injection_floor]]]
+set later [dict get $result later]
+verdict [expr {[llength $later] == 1 && abs([lindex $later 0] / 9.89874e8 - 1) < 0.01}] "injection_floor later" \
+    "wanted one later crossing near 9.899e8 Hz, got $later"
 
 # no crossover: stable, and said so
 expect below_one 0 180
@@ -63,6 +71,39 @@ expect_worst {two_pole_20 two_pole_60} two_pole_20 22.0579
 expect_error short_sweep
 expect_error garbled
 expect_error missing
+
+# LOOP BREAK
+proc expect_break {name net side devices wanted} {
+    global root
+    set path [file join $root tests cases stability_block.spice]
+    set code [catch {
+        lassign [find_subckt $path pair] ports body
+        lindex [break_loop $ports $body pair $net $side $devices {}] 0
+    } text]
+    if {$wanted eq "error"} {
+        verdict [expr {$code != 0}] $name "wanted an error, got: $text"
+        return
+    }
+    set ok [expr {$code == 0}]
+    foreach line $wanted {
+        if {!$ok || [lsearch -exact [split $text \n] $line] < 0} { set ok 0 }
+    }
+    verdict $ok $name [expr {$ok ? "[llength $wanted] lines found" : "wanted lines $wanted, got: $text"}]
+}
+
+expect_break "break at a driver" s1 drive {xa1} {
+    "xa1 vbl s1n s1_drive bias vdd vss opamp" "xr1 s1 s1n vss rppd w=1u l=10u m=1" "c1 s1 vss 10f"
+    "vloopbreak s1 s1_drive dc 0 ac 1" "iloopbreak 0 s1 dc 0 ac 0"
+}
+expect_break "break at a gate" out load {xm3:g} {
+    "xm3 out out_load tail tail sg13_hv_pmos w=4u l=1u" "xm2 drive out tail tail sg13_hv_pmos w=4u l=1u"
+    "vloopbreak out_load out dc 0 ac 1" "iloopbreak 0 out_load dc 0 ac 0"
+}
+expect_break "device missing" s1 drive {xa9} error
+expect_break "device off the net" out drive {c1} error
+expect_break "pin off the net" s1 load {xm2:g} error
+expect_break "pin unknown" out load {xm3:q} error
+expect_break "every device moved" s1 drive {xa1 xr1 c1} error
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
