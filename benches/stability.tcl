@@ -5,7 +5,8 @@
 # Each loop breaks one net of one block. The listed devices (NAME, or NAME:PIN with PIN one of d g s b or a
 # position) move to a new net, which is the driving side of the break when side is drive and the load side
 # when side is load. The figure is the worst over the probed instances and the leakage values.
-# In hold the hold node has no DC path of its own, so anchor ties it to the cell input through 1 Tohm.
+# In hold the hold node has no DC path of its own, so anchor ties it to the cell input through 1 Gohm, a pole
+# near 80 Hz with the 2 pF hold capacitor and far below the loops measured here.
 set loops {
     csa_main {
         figure csa block csa source netlist net out side drive devices {xmfol xmfsk}
@@ -263,7 +264,7 @@ proc break_loop {ports body block net side devices anchor} {
     set drive [expr {$side eq "drive" ? $new : $net}]
     lappend broken "vloopbreak $load $drive dc 0 ac 1" "iloopbreak 0 $load dc 0 ac 0"
     if {[llength $anchor] == 2} {
-        lappend broken "ranchor [join $anchor] 1t"
+        lappend broken "ranchor [join $anchor] 1g"
     }
     set text ".subckt $block [join $ports]\n[join $broken \n]\n.ends $block\n"
     return [list $text $new]
