@@ -8,14 +8,23 @@ xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en 
 * 15 FC AT 1450 US, AFTER THE BASELINE HAS SETTLED
 iq in 0 pulse(0 {15e-15/20e-9} 1450u 1n 1n 19n 1)
 
-* RESET AND LOGIC
-* rst_n stays low until 10 us after the supplies are up, as the chip's power-on reset gives it
-vreset rst_n 0 pwl(0 0 20u 0 20.01u {vddd})
-.include $ROOT/benches/sequencer_hookup.spice
+* RESET AND CONTROLS
+* rst_n rises 10 us after the supplies are up, at 20 us. The sequencer then holds csa_reset for 10 us and
+* csa_fast for 50 us (its Icarus test and the gate-netlist test check both windows), and these sources give
+* the same edges. The logic itself is not simulated here: with its 10 MHz clock the 1.5 ms run did not finish
+* in 30 minutes.
+vcsa_reset csa_reset 0 pwl(0 0 1u {vddd} 30u {vddd} 30.005u 0)
+vcsa_fast csa_fast 0 pwl(0 0 1u {vddd} 70u {vddd} 70.005u 0)
+vsample_a sample_a 0 pwl(0 0 1u {vddd} 1452u {vddd} 1452.005u 0)
+vbleed_a bleed_a 0 pwl(0 0 1u {vddd} 1450.3u {vddd} 1450.305u 0)
+vsample_b sample_b 0 pwl(0 0 1u {vddd})
+vbleed_b bleed_b 0 pwl(0 0 1u {vddd})
+vselect_b select_b 0 0
+vatest_en atest_en 0 0
 
 .control
-save out strobe v.xbench.xdetector.vsense#branch
-tran 50n 1500u
+save out v.xbench.xdetector.vsense#branch
+tran 100n 1460u
 meas tran leakage find i(v.xbench.xdetector.vsense) at=1400u
 let leakage_na = leakage * 1e9
 echo "leakage_na = $&leakage_na"
@@ -28,7 +37,7 @@ end
 meas tran final find v(out) at=1449u
 let deviation = abs(v(out) - final)
 meas tran last_off when deviation=1m cross=last from=0 to=1449u
-meas tran held max v(out) from=1453u to=1460u
+meas tran held find v(out) at=1455u
 let event_mv = (held - final) * 1000
 let settle_us = last_off * 1e6
 echo "event_mv = $&event_mv"

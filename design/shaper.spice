@@ -5,18 +5,19 @@ xmnp vbp ib vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmpb vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * STAGE 1: CR-RC, gain -R1/Rd
-* Rd Cd = R1 C1 = 0.485 us; Rd large enough that the CSA follower sees a light load
+* Rd Cd = R1 C1 = R3 C3 = 0.464 us, which centres the peaking time, amplifier delay included, between
+* fast_hot and slow_cold. Rd is large enough that the CSA follower sees a light load.
 xrd in nd vss rppd w=1u l=388.96u
-xcd nd s1n cap_cmim w=56.81u l=56.81u
+xcd nd s1n cap_cmim w=55.54u l=55.54u
 xr1 s1 s1n vss rppd w=1u l=1167.43u
-xc1 s1 s1n cap_cmim w=32.78u l=32.78u
+xc1 s1 s1n cap_cmim w=32.05u l=32.05u
 xa1 vbl s1n s1 vbp vdda vss shaper_amp
 
 * STAGE 2: RC, gain -R3/R2
 * R2 trims the chain to 20.0 mV/fC at typical
 xr2 s1 s2n vss rppd w=1u l=299.05u
 xr3 out s2n vss rppd w=1u l=778.19u
-xc3 out s2n cap_cmim w=40.15u l=40.15u
+xc3 out s2n cap_cmim w=39.26u l=39.26u
 xa2 vbl s2n out vbp vdda vss shaper_amp
 
 * wire estimates

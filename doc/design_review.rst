@@ -27,7 +27,8 @@ First review
      - Scratch loop-gain run of the CSA with the shaper and trigger load: 94 at 1 MHz. ``csa_stability`` row.
    * - Time constants of 0.5 us put peaking at 1.216 us at slow_cold.
      - serious
-     - Time constants of 0.485 us.
+     - Time constants of 0.485 us in the plan; 0.464 us here, which centres the measured peaking time
+       (amplifier delay about 60 ns) between fast_hot and slow_cold.
      - ``peaking_time`` row at every corner. The crossed corners are not run yet.
    * - The gain chain came to 18.8 to 19.1 mV/fC at typical, under the limit.
      - serious

@@ -117,3 +117,10 @@ Second event read high
 An event of 5 fC 3 us after a 30 fC event is read from the other cell as intended, but it reads 120.9 mV, 21%
 over 100 mV, because it sits on the tail of the first pulse. This is a property of the shaping, not a fault
 of the logic, so the own rows judge the pileup flag and the number of readouts, and the level is printed.
+
+Peaking time over the window at slow_cold
+-----------------------------------------
+
+With time constants of 0.485 us the shaping bench gave 1.030, 1.229 and 0.855 us at typical, slow_cold and
+fast_hot (the first whole sign-off run), so slow_cold missed the 1.2 us limit. The amplifiers add about 60 ns,
+three times the plan's 20 ns. The capacitors now set 0.464 us, which centres the spread in the window.

@@ -24,7 +24,7 @@ Each block is one hand-written SPICE subcircuit in design/, and ginger_peak.spic
 |---|---|
 | bias | mirrors of the 10 uA master current into one 10 uA current for each block, and the CSA reference |
 | csa | NMOS-input folded cascode with a follower inside the loop, Cf = 100 fF, Cinj = 50 fF, Krummenacher leakage network with its integrator, reset switch and fast-settle mode |
-| shaper | stage 1 Rd and Cd into R1 parallel C1 (gain 3), stage 2 R2 into R3 parallel C3, all time constants 0.485 us |
+| shaper | stage 1 Rd and Cd into R1 parallel C1 (gain 3), stage 2 R2 into R3 parallel C3, all time constants 0.464 us |
 | trigger_comparator | fast CR-RC stage (0.08 us, gain 6) on the CSA output, comparator with about 1.3 mV of hysteresis, output on vddd |
 | peak_detector | two hold_cell instances (OTA, one-way charging device, 2 pF hold capacitor, guarded hold switch, bleed, read buffer), mux of the buffered outputs, level shifters |
 | output_buffer | PMOS source follower with its n-well on its source, and the atest switch |
