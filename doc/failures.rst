@@ -102,7 +102,8 @@ Timestep stall at the release of a cell
 
 With 1 ns edges from the logic bridges the chain bench stopped with a timestep too small at a cell's bleed
 node when the cell was released. The bridges now give 5 ns edges, as a core-supply driver into the wire to the
-level shifters, and the chain bench reads 42.3, 607.6, 303.3 and 200.4 mV for 2, 30, 15 and 10 fC at typical.
+level shifters, and a ``signoff sim`` run of the chain bench at typical read 42.3, 607.6, 303.3 and 200.4 mV for
+2, 30, 15 and 10 fC.
 
 Read-buffer loop without an operating point
 -------------------------------------------

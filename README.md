@@ -25,7 +25,7 @@ Each block is one hand-written SPICE subcircuit in design/, and ginger_peak.spic
 | bias | mirrors of the 10 uA master current into one 10 uA current for each block, and the CSA reference |
 | csa | NMOS-input folded cascode with a follower inside the loop, Cf = 100 fF, Cinj = 50 fF, Krummenacher leakage network with its integrator, reset switch and fast-settle mode |
 | shaper | stage 1 Rd and Cd into R1 parallel C1 (gain 3), stage 2 R2 into R3 parallel C3, all time constants 0.464 us |
-| trigger_comparator | fast CR-RC stage (0.08 us, gain 6) on the CSA output, comparator with about 1.3 mV of hysteresis, output on vddd |
+| trigger_comparator | fast CR-RC stage (0.08 us, gain 6) on the CSA output, comparator with hysteresis sized for about 1.3 mV (not measured yet), output on vddd |
 | peak_detector | two hold_cell instances (OTA, one-way charging device, 2 pF hold capacitor, guarded hold switch, bleed, read buffer), mux of the buffered outputs, level shifters |
 | output_buffer | PMOS source follower with its n-well on its source, and the atest switch |
 | level_shifter | vddd to vdda shifter used by csa, peak_detector and output_buffer |
@@ -49,7 +49,42 @@ events to the cells in turn, shows the oldest held cell, and sets pileup and los
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic and come from `signoff run signoff/ginger_peak.toml` in CI's `.ci/run` on a
+clean clone of commit d7bd35c (2026-12-20), which ended SIGNOFF OPEN. Rows marked pending stand in
+signoff/pending with their reasons.
+
+| row | limit | typical | worst over the corners | status |
+|---|---|---|---|---|
+| function_typical (events read) | at least 4 | 4 | | met |
+| function_corners | at least 4 | 4 | no operating point at slow_cold | pending |
+| gain_typical | 19 to 21 mV/fC | 20.18 | | met |
+| gain_corners | 17 to 23 mV/fC | 20.18 | 13.91 (slow_cold) | pending |
+| nonlinearity | at most 1 % | 0.030 | 3.30 (slow_cold) | pending |
+| peaking_time | 0.8 to 1.2 us | 0.988 | 0.819 (fast_hot), 1.177 (slow_cold) | met |
+| enc | at most 250 e- | 238.7 | 249.6 (fast_hot) | met |
+| enc_stretch | at most 150 e- | 238.7 | 249.6 (fast_hot) | stretch, missed |
+| droop (85 C) | at most 2 mV | 0.043 | 0.071 (slow_cold) | met |
+| pileup | at most 2 % | 0.30 | 13.86 (slow_cold) | pending |
+| cell_match (16 seeds) | at most 8 mV | 3.8 over 15 seeds | seed 3 has no operating point | pending |
+| power | at most 2.5 mW | 2.33 | | met |
+| baseline_shift | at most 5 mV | 0 | 0 | stretch, met |
+| csa_stability | at least 45 deg | 52.5 | 52.5 (typical) | met |
+| shaper_stability | at least 45 deg | 75.3 | 73.3 (fast_hot) | met |
+| hold_stability | at least 45 deg | 71.7 | 69.9 (fast_hot) | met |
+| leakage_loop_stability | at least 45 deg | 81.9 | 75.6 (fast_hot) | met |
+| startup | at most 1000 us | 39.0 | 41.8 (slow_cold) | met |
+| model_agreement | at most 2 % | | | pending, no model yet |
+| sequencer_bench | 0 failures | | | pending, no model yet |
+| sequencer_reset | 0 unknown outputs | 0 | | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | pending, no flow yet |
+| trigger_one_fc (own, 16 seeds) | 0 faults | 0 in 12 seeds | 1 or 2 in 3 seeds, seed 3 has no operating point | pending |
+| second_event_pileup (own) | at least 1 | 1 | | met |
+| second_event_other_cell (own) | 3 readouts | 3 | | met |
+
+In that run the chain bench read 42.3, 607.1, 302.9 and 200.3 mV above the baseline for 2, 30, 15 and 10 fC
+at typical. Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss,
+2.7 V, -20 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from
+.noise at the shaper output. The peak detector is not drawn yet, so droop and cell match are on the schematic.
 
 ## Sign-off
 
