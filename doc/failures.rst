@@ -125,3 +125,20 @@ Peaking time over the window at slow_cold
 With time constants of 0.485 us the shaping bench gave 1.030, 1.229 and 0.855 us at typical, slow_cold and
 fast_hot (the first whole sign-off run), so slow_cold missed the 1.2 us limit. The amplifiers add about 60 ns,
 three times the plan's 20 ns. The capacitors now set 0.464 us, which centres the spread in the window.
+
+Open failures
+-------------
+
+These were seen in the CI run of commit d7bd35c and are not mended yet. Each stands in signoff/pending.
+
+- CSA headroom at slow_cold. Gain reads 13.9 mV/fC, nonlinearity 3.3% and pileup 13.9% at ss, 2.7 V, -20 C.
+  The CSA's cascode device between the folding node and the high-impedance node sits in triode from the
+  baseline there (folding node near 1.71 V), so steps compress as the output rises. One re-bias of the cascode
+  gate broke the operating point and was reverted.
+- No operating point for the chain bench at slow_cold, with the control pins held at the logic's reset state.
+  Every stepping method and the transient operating point fail. The cause is not found yet.
+- No operating point at mismatch seed 3 (typical) in the match and trigger benches, in the same way. The cause
+  is not found yet.
+- Trigger offset. In the 16-seed trigger row, 3 seeds fail: the comparator is high at rest or misses 1 fC,
+  so the offset of the fast stage and comparator together is larger than the 1 mV rms planned against an
+  11 mV threshold. Larger input pairs or more fast-stage gain are the candidates.
