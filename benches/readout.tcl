@@ -103,7 +103,7 @@ if {[info script] eq $::argv0} {
     set index 0
     foreach level $levels {
         incr index
-        puts [format "readout %d: %.1f mV" $index [expr {($level - $baseline) * 1000.0}]]
+        puts [format "readout_%d_mv = %.1f" $index [expr {($level - $baseline) * 1000.0}]]
     }
     puts "readouts = [llength $levels]"
     puts "events_correct = [events_correct $levels $baseline $charges 20.0 0.2]"

@@ -22,6 +22,16 @@ proc expect {name wanted} {
     puts "$verdict $name: wanted $wanted"
 }
 
+# Level of one readout, in mV above the baseline
+proc expect_level {name index wanted} {
+    global root passed failed
+    lassign [run_readout $root $name] code output
+    set ok [expr {$code == 0 && [regexp -line "^readout_${index}_mv = (\\S+)\$" $output -> level]
+        && abs($level - $wanted) < 0.5}]
+    if {$ok} { incr passed; set verdict pass } else { incr failed; set verdict FAIL }
+    puts "$verdict $name: readout $index wanted $wanted mV"
+}
+
 # CASES
 expect readout_good 4
 expect readout_half 1
@@ -32,6 +42,8 @@ expect readout_sign 0
 expect readout_inverted error
 expect readout_garbled error
 expect no_such_file error
+expect_level readout_good 2 600
+expect_level readout_half 2 300
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
