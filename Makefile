@@ -5,7 +5,7 @@ BENCH ?= chain
 BUILD := build
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl chain bench sequencer-test test lock clean
+.PHONY: all rtl chain bench crossed sequencer-test test lock clean
 
 all: chain
 
@@ -21,6 +21,12 @@ chain: rtl
 
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# once, outside CI: each block's shortest bench at the crossings that the locked corners leave out
+CROSSINGS := slow_hot,fast_cold_low,typical_wcs,typical_bcs
+CROSSED_BENCHES := shaping transfer pileup trigger droop power
+crossed: rtl
+	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossed
 
 sequencer-test:
 	mkdir -p $(BUILD)
