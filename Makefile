@@ -4,8 +4,9 @@ CORNER ?= typical
 BENCH ?= chain
 BUILD := build
 IVERILOG := iverilog -g2012
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl chain bench sequencer-test test lock clean
+.PHONY: all rtl chain bench sequencer-test test lock clean layout layout-png
 
 all: chain
 
@@ -27,8 +28,16 @@ sequencer-test:
 	$(IVERILOG) -o $(BUILD)/sequencer_test.vvp rtl/sequencer.sv tests/sequencer_test.sv
 	vvp -n $(BUILD)/sequencer_test.vvp
 
-test: rtl
+test: rtl layout
 	tclsh tests/run_all.tcl
+
+# the drawn peak detector; its GDS is built, never committed
+layout: $(BUILD)/layout/peak_detector.gds
+
+$(BUILD)/layout/peak_detector.gds: layout/peak_detector.tcl
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/peak_detector.tcl $(BUILD)/layout > $(BUILD)/layout/magic.log 2>&1
+	test -s $@
 
 # while developing only: CI compares the lock through signoff run
 lock:

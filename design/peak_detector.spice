@@ -24,8 +24,6 @@ xmh   hold sample guard vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=
 xmd   hold sampleb hold vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; dummy, cancels the level-dependent switch charge
 xmg   guard sampleb out vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; guard drive
 xch   hold vss cap_cmim w=36.5u l=36.5u                                                           ; 2 pF
-cwh   hold vss 10f                                                                                ; wire estimate
-cwg   guard vss 5f                                                                                ; wire estimate
 
 * BLEED AND OFFSET CANCEL
 * The cancel source feeds the bleed current into the OTA output ahead of the
@@ -44,7 +42,17 @@ xmb1  bmirror hold btail btail sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps
 xmb2  out out btail btail sg13_hv_pmos w=40u l=1u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmn3a bmirror bmirror vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; 8 uA a side
 xmn3b out bmirror vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-cwo   out vss 20f                                                                                 ; wire estimate
+
+* MATCHING DUMMIES
+* Shorted devices at the ends of the interdigitated pairs and mirrors, as drawn
+xdm1  tail tail tail tail sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdm2  tail tail tail tail sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdb1  btail btail btail btail sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdb2  btail btail btail btail sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xdn1  vss vss vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn2  vss vss vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdn3  vss vss vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdn4  vss vss vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends
 
 .subckt peak_detector in held sample_a sample_b bleed_a bleed_b select_b ib vdda vddd vss
@@ -70,5 +78,4 @@ xmna  held selb outa vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.6
 xmpa  held sel outa vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmnb  held sel outb vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpbb held selb outb vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwm   held vss 30f                                                                                ; wire estimate
 .ends
