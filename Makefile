@@ -39,6 +39,10 @@ $(BUILD)/layout/peak_detector.gds: layout/peak_detector.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/peak_detector.tcl $(BUILD)/layout > $(BUILD)/layout/magic.log 2>&1
 	test -s $@
 
+# the layout plot for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/peak_detector.gds doc/peak_detector_layout.png
+
 # while developing only: CI compares the lock through signoff run
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
