@@ -33,9 +33,9 @@ cout out 0 10p
 set num_threads=1
 save held
 tran 20n 106u
+meas tran base_a find v(held) at=1.9u
 meas tran start_a find v(held) at=6u
 meas tran end_a find v(held) at=106u
-meas tran peak_a max v(held) from=2u to=6u
 alterparam use_b=1
 reset
 tran 20n 106u

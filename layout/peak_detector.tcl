@@ -1,9 +1,10 @@
-# Run as: magic -dnull -noconsole -rcfile <kit magicrc> layout/peak_detector.tcl <output folder>
-
 set out [lindex $argv end]
 file mkdir $out
 cd $out
 units microns
+
+# A cell left by an earlier run would be read back and drawn over
+file delete -force peak_detector.mag
 load peak_detector
 
 # RULES OF THIS LAYOUT
@@ -80,17 +81,16 @@ proc hold_cell {c} {
     set n sg13_hv_nmos
     set vdda [list vdda $c/cell]
     set row0 {}
-    foreach i {1 2 3} { lappend row0 [list xmt$i $p 10 2 $c/tail pbias vdda $vdda] }
-    lappend row0 [list xmcl $p 9 2 $c/sourcec pbias vdda $vdda]
     lappend row0 [list xmcs $p 1 0.45 $c/drive $c/bleedb $c/sourcec $vdda]
     lappend row0 [list xmoff $p 2 0.45 $c/gate $c/sample vdda $vdda]
     lappend row0 [list xmpx $p 2 1 $c/gate $c/gate vdda $vdda]
     lappend row0 [list xmpo $p 2 1 $c/guard $c/gate vdda $vdda]
+    lappend row0 [list xmcl $p 9 2 $c/sourcec pbias vdda $vdda]
+    foreach i {1 2 3} { lappend row0 [list xmt$i $p 10 2 $c/tail pbias vdda $vdda] }
     foreach i {1 2 3 4 5 6 7 8} { lappend row0 [list xmbt$i $p 10 2 $c/btail pbias vdda $vdda] }
 
-    set row1 [fingers xmn1 $n 2 8 [list xmn1a $c/mirror $c/mirror] [list xmn1b $c/drive $c/mirror] vss sub 4]
-    lappend row1 [list xmnx $n 1 2 $c/drive $c/drive vss sub]
-    lappend row1 [list xmny $n 1 2 $c/gate $c/drive vss sub]
+    set row1 [list [list xmny $n 1 2 $c/gate $c/drive vss sub] [list xmnx $n 1 2 $c/drive $c/drive vss sub]]
+    lappend row1 {*}[fingers xmn1 $n 2 8 [list xmn1a $c/mirror $c/mirror] [list xmn1b $c/drive $c/mirror] vss sub 4]
     lappend row1 [list xmbl $n 4 4 $c/sinkb ib vss sub]
     lappend row1 [list xmbs $n 1 0.45 $c/guard $c/bleed $c/sinkb sub]
     lappend row1 [list xmg $n 1 0.45 $c/guard $c/sampleb $c/out sub]
@@ -266,7 +266,12 @@ dict for {net list} $channels_of {
         lappend centre_nets $net
     }
 }
+# The one-way charging path is slow to shut off when its nodes carry wiring,
+# so its trunks are placed nearest the cell.
 set band_nets [lsort -unique $band_nets]
+foreach role {*/drive */gate} {
+    set band_nets [concat [lsearch -all -inline -not -exact $band_nets $role] [list $role]]
+}
 set i 0
 foreach role $band_nets {
     set u [expr {$cell_band_start + ($i + 0.5) * $trunk_pitch}]
@@ -462,7 +467,10 @@ foreach side {A B} sign {-1 1} {
 
     set gx [dict get $trunk_x $side/guard]
     set plate_end [expr {$hx - $sign * 2.0}]
-    rect m5 [expr {$gx - $sign * 0.4}] [expr {$hy - 1.0}] $plate_end [expr {$hy + 1.0}]
+    lassign [dict get $interval "$side/hold 2"] x1 x2
+    set plate_start [expr {$sign < 0 ? $x2 : $x1}]
+    rect m5 $plate_start [expr {$hy - 1.0}] $plate_end [expr {$hy + 1.0}]
+    rect m5 [expr {$gx - $sign * 0.4}] [expr {$hy - 0.3}] $plate_start [expr {$hy + 0.3}]
     square via4 $gx $hy 0.2
     dict lappend trunk_ys $side/guard $hy
 
