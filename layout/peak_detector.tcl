@@ -123,7 +123,6 @@ proc shifter {name in y yb} {
 proc centre_side {side} {
     set p sg13_hv_pmos
     set n sg13_hv_nmos
-    set c [string toupper $side]
     set row0 {}
     set core {}
     set row1 {}
@@ -259,7 +258,6 @@ set band_nets {}
 dict for {net list} $channels_of {
     set count [llength [lsort -unique $list]]
     if {$count < 2 && [lsearch $ports $net] < 0} { continue }
-    set xs [dict get $xs_of $net]
     if {[regexp {^([AB][/_]|sample_|bleed_)} $net]} {
         lappend band_nets [net_role $net]
     } else {
@@ -271,6 +269,9 @@ dict for {net list} $channels_of {
 set band_nets [lsort -unique $band_nets]
 foreach role {*/drive */gate} {
     set band_nets [concat [lsearch -all -inline -not -exact $band_nets $role] [list $role]]
+}
+if {[llength $band_nets] > 20 || [llength $centre_nets] > 11} {
+    error "trunks do not fit their bands: [llength $band_nets] and [llength $centre_nets]"
 }
 set i 0
 foreach role $band_nets {
