@@ -31,7 +31,7 @@ sequencer-test:
 test: rtl layout
 	tclsh tests/run_all.tcl
 
-# the drawn peak detector; its GDS is built, never committed
+# the drawn peak detector, whose GDS is built and never committed
 layout: $(BUILD)/layout/peak_detector.gds
 
 $(BUILD)/layout/peak_detector.gds: layout/peak_detector.tcl

@@ -23,7 +23,10 @@ vselect_b select_b 0 {use_b * vddd}
 vatest_en atest_en 0 0
 
 xdut in held sample_a sample_b bleed_a bleed_b select_b ib vdda vddd 0 peak_detector
-* input of the output buffer: its follower device and current source
+
+* OUTPUT BUFFER AS LOAD
+* Its follower and current source are written out here, because the whole cell
+* would bring its schematic level shifter into a bench judged on the layout.
 xmf 0 held out out sg13_hv_pmos w=20u l=0.5u ng=1 m=8 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmcs out ob vdda vdda sg13_hv_pmos w=20u l=1u ng=1 m=12 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xmob ob ob vdda vdda sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
