@@ -4,8 +4,9 @@ CORNER ?= typical
 BENCH ?= chain
 BUILD := build
 IVERILOG := iverilog -g2012
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl chain bench crossed sequencer-test test lock clean
+.PHONY: all rtl layout chain bench crossed sequencer-test test layout-png lock clean
 
 all: chain
 
@@ -16,16 +17,16 @@ $(BUILD)/chain_logic.spice: benches/logic_netlist.tcl benches/chain_logic.sv ben
 	mkdir -p $(BUILD)
 	yosys -q -c benches/logic_netlist.tcl
 
-chain: rtl
+chain: rtl layout
 	signoff sim $(CONFIG) chain --corner $(CORNER)
 
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # once, outside CI: each block's shortest bench at the crossings that the locked corners leave out
 CROSSINGS := slow_hot,fast_cold_low,typical_wcs,typical_bcs
 CROSSED_BENCHES := shaping transfer pileup trigger droop power
-crossed: rtl
+crossed: rtl layout
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossed
 
 sequencer-test:
@@ -33,8 +34,20 @@ sequencer-test:
 	$(IVERILOG) -o $(BUILD)/sequencer_test.vvp rtl/sequencer.sv tests/sequencer_test.sv
 	vvp -n $(BUILD)/sequencer_test.vvp
 
-test: rtl
+test: rtl layout
 	tclsh tests/run_all.tcl
+
+# the drawn peak detector, whose GDS is built and never committed
+layout: $(BUILD)/layout/peak_detector.gds
+
+$(BUILD)/layout/peak_detector.gds: layout/peak_detector.tcl
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/peak_detector.tcl $(BUILD)/layout > $(BUILD)/layout/magic.log 2>&1
+	test -s $@
+
+# the layout plot for the documents
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/peak_detector.gds doc/peak_detector_layout.png
 
 # while developing only: CI compares the lock through signoff run
 lock:
