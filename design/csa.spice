@@ -1,29 +1,30 @@
 .subckt csa in out inject ib vref csa_reset csa_fast vdda vddd vss
 
 * BIAS
-xmnb ib ib vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u           $ 10 uA diode
-xmn2 vcp ib vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u          $ 10 uA
-xmpd1 vpb vpb vdda vdda sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u    $ 1/22.5 of xmp1
-xmpd2 vcp vcp vpb vpb sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ cascode gate
+xmnb ib ib vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u          $ 10 uA, low density so the sinks need little vds
+xmn1 vpb ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ 5 uA
+xmpd1 vpb vpb vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 1/45 of xmp1
+xmn2 vcp ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ 5 uA
+xmpd2 vcp vcp vdda vdda sg13_hv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ cascode gate from vdda, folding node near vdda - 0.5 V
 xmpc vcn vpb vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ 5 uA
-xmncn vcn vcn vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ cascode gate
+xmncn vcn vcn vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ cascode gate, xmn3 0.2 V out of triode
 
 * INPUT STAGE
-xm1 fold in vss vss sg13_hv_nmos w=200u l=0.6u ng=10 as=44p ad=38p ps=244.4u pd=203.8u       $ 200 uA, gm for 2 nV/rtHz
+xm1 fold in vss vss sg13_hv_nmos w=300u l=1u ng=10 as=66p ad=57p ps=364.4u pd=303.8u         $ 200 uA, large gate for 1/f
 xmp1 fold vpbf vdda vdda sg13_hv_pmos w=180u l=1u ng=10 as=39.6p ad=34.2p ps=220.4u pd=183.8u  $ 225 uA
 
-* The 22.5x mirror would copy the bias diode's noise into the input branch, doubling the ENC,
-* so its gate line is filtered near 25 kHz, well under the shaper's band.
-xrpf vpb vpbf vss rppd w=1u l=2335.13u    $ 600 kohm, no DC current
-xmpf vdda vpbf vdda vdda sg13_hv_pmos w=50u l=50u ng=1 as=17p ad=17p ps=100.68u pd=100.68u   $ about 10 pF gate capacitor
-xmp2 fold vcp hz vdda sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u     $ 25 uA cascode
+* The 45x mirror would copy its diode's noise into the input branch, so its gate line is filtered at
+* 8 kHz. A MIM capacitor keeps the filter itself quiet, and 20 us keeps start-up short.
+xrpf vpb vpbf vss rppd w=1u l=2595u    $ 667 kohm, no DC current
+xcpf vpbf vdda cap_cmim w=141.4u l=141.4u    $ 30 pF
+xmp2 fold vcp hz vdda sg13_hv_pmos w=40u l=0.5u ng=4 as=8.5p ad=6.8p ps=52.04u pd=41.52u     $ 25 uA cascode, wide for a low vdsat
 xmn4 hz vcn ncs vss sg13_hv_nmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u     $ cascode
-xmn3 ncs ib vss vss sg13_hv_nmos w=12.5u l=2u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u     $ 25 uA
+xmn3 ncs ib vss vss sg13_hv_nmos w=50u l=2u ng=2 as=10.2p ad=8.5p ps=62.04u pd=50.76u       $ 25 uA
 
 * FOLLOWER
 xchz hz vss cap_cmim w=4.5u l=4.5u    $ 30 fF, trades loop gain at 1 MHz for phase margin
-xmfol vdda hz out vss sg13_hv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.7u pd=120.7u  $ low VGS for headroom
-xmfsk out ib vss vss sg13_hv_nmos w=15u l=2u ng=1 as=5.1p ad=5.1p ps=30.68u pd=30.68u        $ 30 uA, twice the shaper peak
+xmfol vdda hz out vss sg13_hv_nmos w=120u l=0.5u ng=4 as=25.5p ad=20.4p ps=156.12u pd=124.56u  $ low VGS for headroom
+xmfsk out ib vss vss sg13_hv_nmos w=60u l=2u ng=2 as=12.24p ad=10.2p ps=74.04u pd=60.68u     $ 30 uA, twice the shaper peak
 
 * FEEDBACK AND INJECTION
 xcf out in cap_cmim w=8.165u l=8.165u    $ 100 fF
@@ -35,7 +36,7 @@ xlsf csa_fast fast fastb vdda vddd vss level_shifter
 xmrst out rst in vss sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ small, low injection
 
 * KRUMMENACHER REFERENCES
-xmk1 kra ib vss vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ 100 nA
+xmk1 kra ib vss vss sg13_hv_nmos w=2u l=20u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ 100 nA
 xmka kra kra vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmk2 krb kra vdda vdda sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ 1 nA
 xmkb krb krb vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -111,7 +112,7 @@ xmdm gc fbi gc vdda sg13_hv_pmos w=0.72u l=1u ng=1 as=0.24p ad=0.24p ps=2.12u pd
 * COMPENSATION DEVICE AND NODE
 * An NMOS follower sources the leakage, so gc at rest (0 V) leaves it off.
 * Its gate-source capacitance to in is the proportional path of the fast loop.
-xmc vdda gc in vss sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ long, 17 nS at 1 nA
+xmc vdda gc in vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ short, near 2qI at 1 nA
 xmcc vss gc vss vss sg13_hv_nmos w=70u l=70u ng=1 as=23.8p ad=23.8p ps=140.7u pd=140.7u      $ MOS capacitor, 21 pF
 xmsu vdda hz gc vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ lifts gc only with out near its rail
 
