@@ -22,6 +22,6 @@ xmc5 ib_buffer vpc no5 vdda sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.6
 * CSA REFERENCE
 xmo6 no6 vpb vdda vdda sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmc6 vref vpc no6 vdda sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrref vref vss vss rppd w=1u l=115u      $ 30 kohm, 0.30 V
+xrref vref vss vss rppd w=1u l=122.7u    $ 32 kohm, 0.32 V
 xcref vref vss cap_cmim w=36u l=36u      $ 2 pF filter
 .ends
