@@ -5,7 +5,7 @@ BENCH ?= chain
 BUILD := build
 IVERILOG := iverilog -g2012
 
-.PHONY: all rtl chain bench sequencer-test test lock clean
+.PHONY: all rtl chain bench noise-breakdown sequencer-test test lock clean
 
 all: chain
 
@@ -21,6 +21,11 @@ chain: rtl
 
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# per-device noise table at the shaper output, CORNER=typical|slow_cold|fast_hot
+noise-breakdown:
+	signoff sim $(CONFIG) noise_breakdown --corner $(CORNER) -j 1
+	@cat $(BUILD)/signoff/ginger_peak.sim.noise_breakdown/spec/noise_breakdown/$(CORNER)/post.log
 
 sequencer-test:
 	mkdir -p $(BUILD)

@@ -125,8 +125,10 @@ xmdm gc fbi gc vdda sg13_hv_pmos w=0.72u l=1u ng=1 as=0.24p ad=0.24p ps=2.12u pd
 
 * COMPENSATION DEVICE AND NODE
 * An NMOS follower sources the leakage, so gc at rest (0 V) leaves it off.
-* Its gate-source capacitance to in is the proportional path of the fast loop.
+* The device is kept short for its noise, so it has little gate capacitance, and xcgc gives the
+* fast loop its proportional path instead. Without it the loop rings after reset at slow_cold.
 xmc vdda gc in vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ short enough for near 2qI, long enough for the park level
+xcgc gc in cap_cmim w=5.774u l=5.774u    $ 50 fF
 xmcc vss gc vss vss sg13_hv_nmos w=70u l=70u ng=1 as=23.8p ad=23.8p ps=140.7u pd=140.7u      $ MOS capacitor, 21 pF
 xmsu vdda hz gc vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ lifts gc only with out near its rail
 
