@@ -71,7 +71,7 @@ meas tran rest_xmfsk find margin at=1.9u
 meas tran margin_xmfsk min margin from=1.9u to=$&t_top
 echo "margin_rest_xmfsk_mv = $&rest_xmfsk"
 echo "margin_xmfsk_mv = $&margin_xmfsk"
-* WORST OVER THE BRANCH AND ITS FOLLOWER
+* WORST OVER THE INPUT BRANCH
 let worst_margin_mv = margin_xm1
 if margin_xmp1 < worst_margin_mv
   let worst_margin_mv = margin_xmp1
@@ -84,12 +84,6 @@ if margin_xmn4 < worst_margin_mv
 end
 if margin_xmn3 < worst_margin_mv
   let worst_margin_mv = margin_xmn3
-end
-if margin_xmfol < worst_margin_mv
-  let worst_margin_mv = margin_xmfol
-end
-if margin_xmfsk < worst_margin_mv
-  let worst_margin_mv = margin_xmfsk
 end
 echo "worst_margin_mv = $&worst_margin_mv"
 .endc

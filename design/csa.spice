@@ -2,26 +2,32 @@
 
 * BIAS
 xmnb ib ib vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u          $ 10 uA, low density so the sinks need little vds
-xmn1 vpb ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ 5 uA
+xmn1 vpb ibf vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ 5 uA
 xmpd1 vpb vpb spd1 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 1/45 of xmp1
-xrsd1 vdda spd1 vss rppd w=1u l=34.6u    $ 9 kohm, 45 times xrs1
-xmn2 vcp ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ 5 uA
+xrsd1 vdda spd1 vss rppd w=1u l=43.3u    $ 11 kohm, 45 times xrs1
+xmn2 vcp ibf vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u         $ 5 uA
 xmpd2 vcp vcp vdda vdda sg13_hv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ cascode gate from vdda, folding node near vdda - 0.5 V
 xmpc vcn vpb spc vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ 5 uA
-xrspc vdda spc vss rppd w=1u l=34.6u    $ 9 kohm
-xmncn vcn vcn vss vss sg13_hv_nmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ cascode gate, xmn3 0.2 V out of triode
+xrspc vdda spc vss rppd w=1u l=43.3u    $ 11 kohm
+xmncn vcn vcn vss vss sg13_hv_nmos w=1u l=3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ cascode gate, both cascode devices out of triode at every corner
 
 * INPUT STAGE
 xm1 fold in vss vss sg13_hv_nmos w=400u l=1u ng=10 as=88p ad=76p ps=484.4u pd=403.8u         $ 200 uA, large gate for 1/f
 xmp1 fold vpbf sp1 vdda sg13_hv_pmos w=180u l=1u ng=10 as=39.6p ad=34.2p ps=220.4u pd=183.8u  $ 225 uA
 
 * Degeneration lowers the transconductance from the gate line, and with it the noise of its filter.
-xrs1 vdda sp1 vss rppd w=10u l=7.7u    $ 200 ohm, 45 mV
+xrs1 vdda sp1 vss rppd w=10u l=9.6u    $ 250 ohm, 56 mV
 
 * The 45x mirror would copy its diode's noise into the input branch, so its gate line is filtered at
 * 8 kHz. A MIM capacitor keeps the filter itself quiet, and 20 us keeps start-up short.
 xrpf vpb vpbf vss rppd w=1u l=1557u    $ 400 kohm, no DC current
 xcpf vpbf vdda cap_cmim w=182.6u l=182.6u    $ 50 pF
+
+* The filters start from zero at power-up and would still move the input branch when the fast
+* integrator lets go, so each is bypassed while csa_fast is high.
+xmbp1 vpb fastb vpbf vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbp2 vcp fastb vcpf vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbp3 ib fast ibf vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2 fold vcpf hz vdda sg13_hv_pmos w=40u l=0.5u ng=4 as=8.5p ad=6.8p ps=52.04u pd=41.52u     $ 25 uA cascode, wide for a low vdsat
 * The cascode gate is filtered as well, because its noise drives the capacitance of the folding node.
 xrcf vcp vcpf vss rppd w=1u l=1946u    $ 500 kohm, no DC current
@@ -30,7 +36,8 @@ xmn4 hz vcn ncs vss sg13_hv_nmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u p
 xmn3 ncs ibf sn3 vss sg13_hv_nmos w=50u l=2u ng=2 as=10.2p ad=8.5p ps=62.04u pd=50.76u      $ 25 uA
 xrsn3 sn3 vss vss rppd w=1u l=15.4u    $ 4 kohm, 0.1 V, quiets the sink
 
-* The sink feeds the high-impedance node, so the bias line noise is filtered here too.
+* The sink feeds the high-impedance node, so the bias line noise is filtered here too, and the
+* other sinks of the branch take the filtered line as well.
 xrnf ib ibf vss rppd w=1u l=1946u    $ 500 kohm, no DC current
 xcnf ibf vss cap_cmim w=115.5u l=115.5u    $ 20 pF
 
@@ -100,7 +107,7 @@ xlsh nh3 fbi fi vdda vddd vss level_shifter    $ matched edges for both polariti
 * Runs only in fast mode with csa_reset low. The return pair keeps its
 * normal Is, so no fast-mode current has to be handed over to gc when csa_fast falls.
 xmff ksfs vpb sff vdda sg13_hv_pmos w=3.2u l=1u ng=1 as=1.09p ad=1.09p ps=7.08u pd=7.08u      $ 2.2 uA
-xrsff vdda sff vss rppd w=1u l=43.3u    $ 11 kohm
+xrsff vdda sff vss rppd w=1u l=54.1u    $ 14 kohm
 xmfs ksfr fbi ksfs vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmfn ksf rst ksfr vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmfa nfa out ksf vdda sg13_hv_pmos w=40u l=1u ng=4 as=10.2p ad=7.6p ps=62.04u pd=41.52u     $ near weak inversion
@@ -134,7 +141,7 @@ xmsu vdda hz gc vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd
 
 * PARK DURING RESET
 xmprk nprk vpb sprk vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 5 uA, charges 21 pF in reset
-xrsprk vdda sprk vss rppd w=1u l=34.6u    $ 9 kohm
+xrsprk vdda sprk vss rppd w=1u l=43.3u    $ 11 kohm
 xmprs gcp rstb nprk vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrep gcp gcp nrep vss sg13_hv_nmos w=48u l=3u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u     $ parks gc within 20 mV of its settled level
 xmrep2 nrep nrep vss vss sg13_hv_nmos w=72u l=3u ng=1 as=24.48p ad=24.48p ps=144.68u pd=144.68u
