@@ -23,15 +23,12 @@ xrs1 vdda sp1 vss rppd w=10u l=9.6u    $ 250 ohm, 56 mV
 xrpf vpb vpbf vss rppd w=1u l=1557u    $ 400 kohm, no DC current
 xcpf vpbf vdda cap_cmim w=182.6u l=182.6u    $ 50 pF
 
-* The filters start from zero at power-up and would still move the input branch when the fast
-* integrator lets go, so each is bypassed while csa_fast is high.
-xmbp1 vpb fastb vpbf vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbp2 vcp fastb vcpf vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbp3 ib fast ibf vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmp2 fold vcpf hz vdda sg13_hv_pmos w=40u l=0.5u ng=4 as=8.5p ad=6.8p ps=52.04u pd=41.52u     $ 25 uA cascode, wide for a low vdsat
+
 * The cascode gate is filtered as well, because its noise drives the capacitance of the folding node.
 xrcf vcp vcpf vss rppd w=1u l=1946u    $ 500 kohm, no DC current
 xccf vcpf vdda cap_cmim w=115.5u l=115.5u    $ 20 pF
+
 xmn4 hz vcn ncs vss sg13_hv_nmos w=12.5u l=1u ng=1 as=4.25p ad=4.25p ps=25.68u pd=25.68u     $ cascode
 xmn3 ncs ibf sn3 vss sg13_hv_nmos w=50u l=2u ng=2 as=10.2p ad=8.5p ps=62.04u pd=50.76u      $ 25 uA
 xrsn3 sn3 vss vss rppd w=1u l=15.4u    $ 4 kohm, 0.1 V, quiets the sink
@@ -40,6 +37,12 @@ xrsn3 sn3 vss vss rppd w=1u l=15.4u    $ 4 kohm, 0.1 V, quiets the sink
 * other sinks of the branch take the filtered line as well.
 xrnf ib ibf vss rppd w=1u l=1946u    $ 500 kohm, no DC current
 xcnf ibf vss cap_cmim w=115.5u l=115.5u    $ 20 pF
+
+* The filters start from zero at power-up and would still move the input branch when the fast
+* integrator lets go, so each is bypassed while csa_fast is high.
+xmbp1 vpb fastb vpbf vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbp2 vcp fastb vcpf vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbp3 ib fast ibf vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * FOLLOWER
 xchz hz vss cap_cmim w=4.5u l=4.5u    $ 30 fF, trades loop gain at 1 MHz for phase margin
