@@ -6,7 +6,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout chain bench crossed sequencer-test test layout-png lock clean
+.PHONY: all rtl layout chain bench crossed noise-breakdown sequencer-test test layout-png lock clean
 
 all: chain
 
@@ -28,6 +28,11 @@ CROSSINGS := slow_hot,fast_cold_low,typical_wcs,typical_bcs
 CROSSED_BENCHES := shaping transfer pileup trigger droop power
 crossed: rtl layout
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossed
+
+# per-device noise table at the shaper output, CORNER=typical|slow_cold|fast_hot
+noise-breakdown: rtl layout
+	signoff sim $(CONFIG) noise_breakdown --corner $(CORNER) -j 1
+	@cat $(BUILD)/signoff/ginger_peak.sim.noise_breakdown/spec/noise_breakdown/$(CORNER)/post.log
 
 sequencer-test:
 	mkdir -p $(BUILD)
