@@ -2,7 +2,7 @@
 .include $ROOT/benches/detector.spice
 
 .subckt fixture in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en
-+ csa_reset csa_fast vdda vddd ileak=1n vth_offset=11m ramp=0
++ csa_reset csa_fast vdda vddd ileak=1n vth_offset=11m ramp=0 ptrim=1
 * SUPPLIES
 * ramp=1 brings supplies and references up from zero in 10 us, as at power-up
 vsupply_a supply_a 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
@@ -38,8 +38,13 @@ rc6 atest_en atest_en_pin 1k
 rc7 csa_reset csa_reset_pin 1k
 rc8 csa_fast csa_fast_pin 1k
 
+* STATIC PEAKING TRIM
+* code 1 centres the typical corner
+vptrim0 ptrim0 0 {vddd*(ptrim-2*floor(ptrim/2))}
+vptrim1 ptrim1 0 {vddd*floor(ptrim/2)}
+
 xdut in inject_pad ibias vbl vth out atest trigger sample_a_pin sample_b_pin bleed_a_pin bleed_b_pin
-+ select_b_pin atest_en_pin csa_reset_pin csa_fast_pin vdda vddd 0 ginger_peak
++ select_b_pin atest_en_pin csa_reset_pin csa_fast_pin ptrim0 ptrim1 vdda vddd 0 ginger_peak
 
 * PAD AND INPUT LOADS
 cout out 0 10p

@@ -24,6 +24,11 @@ set loops {
         figure shaper block shaper source design/shaper.spice net out side drive devices {xa2}
         probes {xbench.xdut.xshaper} state track leakage {1n} sweep {1e3 1e10}
     }
+    trigger_fast {
+        figure trigger block trigger_comparator source design/trigger_comparator.spice net fast side drive
+        devices {xm6:d xm7:d xcc:2}
+        probes {xbench.xdut.xtrigger} state track leakage {1n} sweep {1e3 1e10}
+    }
     hold_tracking {
         figure hold block hold_cell source design/peak_detector.spice net out side load devices {xm2:g}
         probes {xbench.xdut.xpeak.xcella xbench.xdut.xpeak.xcellb} state track leakage {1n} sweep {1e3 1e10}
@@ -42,7 +47,7 @@ set states {
     hold  {sample_a 0 sample_b 0 bleed_a 0 bleed_b 0 select_b 0 atest_en 0 csa_reset 0 csa_fast 0}
 }
 
-set figures {csa shaper hold leakage_loop}
+set figures {csa shaper hold leakage_loop trigger}
 set points_per_decade 20
 set design_files {bias shaper trigger_comparator peak_detector output_buffer level_shifter ginger_peak}
 

@@ -13,26 +13,30 @@ xc1 fast fn cap_cmim w=13.28u l=13.28u
 xmt tail vbp vdda vdda sg13_hv_pmos w=10u l=2u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm1 d1 fn tail vdda sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xm2 d2 vbl tail vdda sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xm3 d1 d1 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm4 d2 d1 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* long loads set the offset, not the input pair
+xm3 d1 d1 vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4 d2 d1 vss vss sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The output device stays short although the loads are long: a long one would pull the second pole under
+* the crossover. Its gate sits lower than d1, which the first stage's gain makes a small offset.
 xm6 fast d2 vss vss sg13_hv_nmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xm7 fast vbp vdda vdda sg13_hv_pmos w=10u l=2u m=3 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrz d2 cz vss rppd w=1u l=6u
-xcc cz fast cap_cmim w=12u l=12u
+xrz d2 cz vss rppd w=1u l=12u
+xcc cz fast cap_cmim w=16u l=16u
 
 * COMPARATOR
-* large pair keeps the offset of both stages near 1 mV rms
 xct ctail vbp vdda vdda sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xc1p c1 fast ctail vdda sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xc2p c2 vth ctail vdda sg13_hv_pmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xc3n c1 c1 vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc4n c2 c1 vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xc6n hit c2 vss vss sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Narrow long loads cut the offset and keep little gate capacitance on c1 and c2, so 1 fC still trips
+xc3n c1 c1 vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xc4n c2 c1 vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* twice the load density at twice the current, so no systematic offset
+xc6n hit c2 vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc7p hit vbp vdda vdda sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* hysteresis, about 1.3 mV
-* 0.2 uA pulled from c2 while the output is high makes the release need a higher input
-xh1 hs ib vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* HYSTERESIS
+* 0.1 uA pulled from c2 while the output is high makes the release need a higher input
+xh1 hs ib vss vss sg13_hv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xh2 c2 hit hs vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * OUTPUT TO THE CORE SUPPLY
