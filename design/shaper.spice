@@ -1,8 +1,12 @@
 .subckt shaper in out ib vbl ptrim0 ptrim1 vdda vddd vss
 * BIAS
 xmnb ib ib vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmnp vbp ib vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmpb vbp vbp vdda vdda sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmnp vbd ib vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmpb vbd vbd vdda vdda sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* The mirror noise on the amplifiers' gate line was about 45 e- of ENC, so the line is filtered near 15 kHz,
+* well under the shaping band.
+xrbf vbd vbp vss rppd w=1u l=3870u
+xcbf vdda vbp cap_cmim w=81.6u l=81.6u
 
 * PEAKING TRIM
 * Each bit adds a share of Cd, C1 and C3 together, 4 % of each for ptrim0 and 8 % for ptrim1, so the time
