@@ -61,7 +61,7 @@ set vth_value = "$&base_vth"
 
 * HYSTERESIS
 * vth climbs through the trip point at 0.2 mV/us and falls back through the release. The figures include the
-* comparator's delay at that rate, near 0.4 mV at each crossing.
+* comparator's delay at that rate, so they read somewhat high.
 alter @iq[pwl] = [ 0 0 1u 0 ]
 alter @v.xbench.vth_ref[pwl] = [ 0 $vth_value 5u $vth_value 135u 0.715 265u 0.68 ]
 tran 20n 265u
