@@ -1,4 +1,4 @@
-ginger-peak trigger: 1 fC fires the comparator, 30 fC gives one edge, and a slow vth ramp gives the hysteresis
+ginger-peak trigger: 1 fC fires the comparator, and 30 fC gives exactly one edge
 .include $ROOT/design/ginger_peak.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/leakage_check.spice
@@ -20,7 +20,7 @@ vcsa_reset csa_reset 0 0
 vcsa_fast csa_fast 0 0
 
 .control
-save trigger vddd xbench.vbl xbench.vth xbench.xdut.xtrigger.fast
+save trigger vddd xbench.xdut.xtrigger.fast
 tran 2n 12u
 let half = v(vddd)[0] / 2
 
@@ -48,33 +48,11 @@ let rising = (steps gt 0.5) * window
 let edges_30fc = floor(mean(rising) * (points - 1) + 0.5)
 let ended_low = end_level lt half
 
-meas tran base_vbl find v(xbench.vbl) at=1.9u
-meas tran base_vth find v(xbench.vth) at=1.9u
 echo "fast_stage_1fc_mv = $&fast_stage_1fc_mv"
 echo "delay_1fc_ns = $&delay_1fc_ns"
 echo "faults = $&faults"
 echo "high_30fc_us = $&high_30fc_us"
 echo "edges_30fc = $&edges_30fc"
 echo "ended_low = $&ended_low"
-set vbl_value = "$&base_vbl"
-set vth_value = "$&base_vth"
-
-* HYSTERESIS
-* vth climbs through the trip point at 0.2 mV/us and falls back through the release. The figures include the
-* comparator's delay at that rate, so they read somewhat high.
-alter @iq[pwl] = [ 0 0 1u 0 ]
-alter @v.xbench.vth_ref[pwl] = [ 0 $vth_value 5u $vth_value 135u 0.715 265u 0.68 ]
-tran 20n 265u
-let half = v(vddd)[0] / 2
-meas tran trip_at when v(trigger)=$&half rise=1 from=5u to=135u
-meas tran release_at when v(trigger)=$&half fall=1 from=135u to=265u
-meas tran trip_vth find v(xbench.vth) at=$&trip_at
-meas tran release_vth find v(xbench.vth) at=$&release_at
-let hysteresis_mv = (trip_vth - release_vth) * 1000
-let offset_mv = ((trip_vth + release_vth) / 2 - $vbl_value) * 1000
-let rest_margin_mv = (release_vth - $vth_value) * 1000
-echo "hysteresis_mv = $&hysteresis_mv"
-echo "offset_mv = $&offset_mv"
-echo "rest_margin_mv = $&rest_margin_mv"
 .endc
 .end

@@ -16,6 +16,9 @@ xmny  gate drive vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xmpx  gate gate vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpo  guard gate vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; charging device
 xmoff gate sample vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; cut in hold
+* Below 100 nA of excess the gate is pulled to vdda, so the charging device stops within tens of
+* nanoseconds of the peak instead of following the mirrors' slow subthreshold tail for the whole window.
+xmtc  gate pbias vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 100 nA tail cut
 
 * HOLD NODE AND GUARD
 * In hold the guard node is driven from the read output, so the only device on

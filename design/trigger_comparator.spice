@@ -48,4 +48,7 @@ xi2p trigger hitb vddd vddd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u
 * wire estimates
 cw1 fn vss 30f
 cw2 fast vss 50f
+cw3 c1 vss 5f
+cw4 c2 vss 5f
+cw5 hit vss 5f
 .ends

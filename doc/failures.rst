@@ -126,19 +126,157 @@ With time constants of 0.485 us the shaping bench gave 1.030, 1.229 and 0.855 us
 fast_hot (the first whole sign-off run), so slow_cold missed the 1.2 us limit. The amplifiers add about 60 ns,
 three times the plan's 20 ns. The capacitors now set 0.464 us, which centres the spread in the window.
 
-Open failures
--------------
+CSA compressed at slow_cold
+---------------------------
 
-These were seen in the CI run of commit d7bd35c and are not mended yet. Each stands in signoff/pending.
+The first CSA read 13.9 mV/fC with 3.3% nonlinearity at slow_cold (CI run of commit d7bd35c). An
+operating-point run of the input branch (``csa_margins`` bench) showed 44 mV of saturation margin on the
+cascode xmp2 and 95 mV on the sink xmn3 at rest. The cascode gate was referred to ground through the bias
+stack, so the folding node fell with the supply to 1.71 V, while the high-impedance node sat at vref plus
+the follower's VGS with body effect. The cascode gate now comes from a diode to vdda, vref is 0.33 V, the
+follower is wider and the sinks are low-density devices. The folding node sits at 2.29 V at slow_cold, and
+every input-branch device keeps at least 153 mV from baseline to +0.7 V of CSA output there (table below,
+from ``signoff sim ... csa_margins`` at each corner).
 
-- CSA headroom at slow_cold. Gain reads 13.9 mV/fC, nonlinearity 3.3% and pileup 13.9% at ss, 2.7 V, -20 C.
-  The CSA's cascode device between the folding node and the high-impedance node sits in triode from the
-  baseline there (folding node near 1.71 V), so steps compress as the output rises. One re-bias of the cascode
-  gate broke the operating point and was reverted.
-- No operating point for the chain bench at slow_cold, with the control pins held at the logic's reset state.
-  Every stepping method and the transient operating point fail. The cause is not found yet.
-- No operating point at mismatch seed 3 (typical) in the match and trigger benches, in the same way. The cause
-  is not found yet.
-- Trigger offset. In the 16-seed trigger row, 3 seeds fail: the comparator is high at rest or misses 1 fC,
-  so the offset of the fast stage and comparator together is larger than the 1 mV rms planned against an
-  11 mV threshold. Larger input pairs or more fast-stage gain are the candidates.
+======  ==================  ==================  ==================
+device  slow_cold rest/+0.7  typical rest/+0.7  fast_hot rest/+0.7
+======  ==================  ==================  ==================
+xm1     2117 / 2117         2649 / 2649         2873 / 2873
+xmp1    184 / 179           217 / 213           251 / 247
+xmp2    994 / 153           1656 / 815          2034 / 1188
+xmn4    663 / 663           485 / 485           275 / 275
+xmn3    160 / 160           171 / 171           182 / 182
+======  ==================  ==================  ==================
+
+Margins are vds minus vdsat in mV. The follower's sink xmfsk has 112 mV at fast_hot and is not part of the
+input branch.
+
+No operating point in reset at slow_cold
+----------------------------------------
+
+With csa_reset high the output is tied to the input at 0.78 V, which put the high-impedance node at 1.65 V
+under a folding node at 1.71 V. The cascode was deep in triode, the loop had no gain and every stepping
+method failed in a scratch operating point of the first cut. The headroom fix above mends it, and the chain
+bench converges at slow_cold with no ``.nodeset``.
+
+Park level with a short compensation device
+-------------------------------------------
+
+Shortening the compensation device xmc for its noise (1u/2u in a first trial) made the reset operating
+point fail at slow_cold, because the compensation node was parked 0.23 V above its settled level. xmc is
+now 0.5u/10u and the park stack three times wider, so the park is within 4 mV (slow_cold) and 17 mV
+(typical) of the settled level.
+
+Fast leakage loop ringing after reset
+-------------------------------------
+
+With the short compensation device the chain at slow_cold read 21.5, 219.1, 59.2 and 16.2 mV. In a scratch
+waveform the CSA output fell to 0 V after reset, the compensation node followed and the fast loop rang from
+57 to 135 us, so the fast integrator let go at the wrong level. The long device's gate capacitance had been
+the loop's proportional path. A 50 fF MIM capacitor from the compensation node to the input (xcgc) now
+gives it, and the chain at slow_cold read 39.7, 555.1, 278.8 and 184.3 mV.
+
+Input branch still moving after start-up
+----------------------------------------
+
+With the new bias filters the startup bench stopped at slow_cold with a timestep too small at 152 us. A
+400 us scratch run showed the CSA output drifting 82 mV after the fast integrator let go, because the
+filters start from 0 V and were still moving the input device's VGS by about 1.4 mV (49 pA through xmc).
+Switches now bypass the three filters while csa_fast is high, and the startup bench settled in 56.3 us
+with the event within 0.004% of its settled value at slow_cold.
+
+Cascode NMOS near triode at fast_hot
+------------------------------------
+
+Degenerating xmn3 left xmn4 with 49 mV of margin at fast_hot, and with the same sizes the stability bench at
+slow_cold fell into a wrong transient operating point for the leakage loop (loop gain at most 7.5e-6, so no
+margin was printed). xmncn is now 1u/3u, which gives xmn4 275 mV at fast_hot.
+
+Noise over budget
+-----------------
+
+The first cut read 238.7 e- at typical and 249.6 e- at fast_hot. The per-device breakdown (``make
+noise-breakdown``) placed the 81 e- that the first estimate had not placed in the cascode and mirror bias
+lines (xmn2 34.5, xmp1 30.9, xmnb 24.1, xmpd1 22.9 e- and the bias cell's mirrors near 25 e- each), the
+return path (xmoa, xmra, xmrb, xmtr, 9 to 17 e- each), the tracking hold cells (about 25 e-) and xmn3
+(14 e-). The CSA now has a 50 pF MIM filter on the mirror gate line with a degenerated mirror, filtered
+cascode and sink gate lines, a compensation device near 2qI and an input device of 400u/1u. The shaper has
+halved resistors, doubled capacitors, 4u/4u amplifier loads and a filtered bias line. The remaining
+shaper noise is mostly stage 2's amplifier above the shaping band, and longer 4u/8u loads made it worse
+(147 e- for the shaper alone in a scratch run).
+
+Trigger comparator too slow with long wide loads
+------------------------------------------------
+
+With comparator loads of 2u/8u and an output device of 4u/8u, 1 fC no longer fired the trigger at typical
+although the fast stage went 11 mV past the threshold, because the extra gate capacitance on c1 and c2
+slowed the first stage. Narrow long loads (1u/4u, output device 2u/4u) trip on 1 fC in 109 ns, and all 16
+typical seeds give no fault.
+
+Fast stage margin with long loads
+---------------------------------
+
+With 4u/8u loads and the old 12u compensation capacitor the fast stage had 47.0 deg at 23.6 MHz (typical),
+as the long loads' mirror pole sat near the crossover. A 16u capacitor with a 12u nulling resistor gives
+72.9, 72.3 and 73.7 deg at typical, slow_cold and fast_hot (stability bench, trigger_fast loop).
+
+Operating point lost to the hysteresis loop
+-------------------------------------------
+
+With vth at 0.67 V, seed 14 of the first cut had no operating point, although a DC continuation from
+0.689 V found one smooth branch with the comparator low. Without the hysteresis device the operating point
+converged, so the stepping methods were caught in the comparator's positive-feedback loop. With the new
+comparator all 16 seeds converge at 0.67 V (scratch trigger bench, typical). Seed 3 of the first cut failed
+for the plain reason that its comparator rested inside its hysteresis, 0.4 mV from the threshold, which the
+lower offset removes.
+
+Comparator switching and the timestep
+-------------------------------------
+
+In the first whole run of the reworked channel (``signoff run`` outside CI, 15:17 on the day of this
+revision) two of the 16 trigger seeds stopped with a timestep too small while a 0.2 mV/us ramp of vth
+took the comparator through its trip point, and a transfer run at typical stopped the same way at the
+moment 1 fC fired the comparator. The comparator's inner nodes carried no wire estimate, so the
+regeneration through the hysteresis device ran on device capacitance alone. The comparator now has wire
+estimates on c1, c2 and hit, and the hysteresis is measured in its own bench at 1 mV/us, so the mismatch
+runs of the trigger bench no longer ramp.
+
+Overshoot after extraction
+--------------------------
+
+The first drawn peak detector held 1.3171 V against 1.3036 V on the schematic, and the chain read 55.7 mV
+for 2 fC at typical. Removing one net's parasitics at a time showed that the gate and drive nodes of the
+one-way charging path cause it. Placing those devices and their trunks nearest each other brought the
+chain back to 42.2 mV.
+
+Charging tail read as signal at fast_hot
+----------------------------------------
+
+On the extracted peak detector the chain at fast_hot read 50.0 mV for 2 fC against the 48 mV that 20% of
+20 mV/fC allows. A scratch run showed the hold node 2.5 mV over the shaper's peak at the peak and still
+rising 2.7 mV more over the next 1.2 us, while the diode-connected mirrors of the one-way path discharged
+their gates through their own falling subthreshold current. A 1:2 charging mirror (first attempt) cut the
+overshoot by 3.8 mV but moved the tracking baseline 39 mV at slow_cold. A 100 nA source that pulls the
+charging device's gate to vdda (xmtc) now ends the charge within tens of nanoseconds of the peak. The
+transfer bench's offset fell from 3.6 to 1.0 mV at fast_hot, and 2 fC reads 44.7 mV there.
+
+Stale layout drawn over
+-----------------------
+
+A second ``make layout`` loaded the previous ``.mag`` and drew the new placement on top, and LVS then
+found every port shorted to the substrate. The script now deletes the old cell first.
+
+DRC errors of the first layout
+------------------------------
+
+The first layout had two DRC errors: Metal2 minimum area at the gate strips of the 0.45 um devices (mended
+with a 0.2 by 0.8 um pad) and a via to the guard strap outside its Metal5 on the mirrored side (mended by
+drawing the strap from the correct end).
+
+Level shifter in the drawn block
+--------------------------------
+
+The peak detector's configuration could not resolve the level_shifter subcircuit from the block's own
+schematic, and a list of two schematic files is refused. The level shifter is listed as a second cell
+with no layout. A hold bench that included the output buffer's file pulled in the schematic level shifter
+and was then judged on the schematic, so the bench writes the buffer's follower devices out itself.

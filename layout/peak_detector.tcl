@@ -83,6 +83,7 @@ proc hold_cell {c} {
     set row0 {}
     lappend row0 [list xmcs $p 1 0.45 $c/drive $c/bleedb $c/sourcec $vdda]
     lappend row0 [list xmoff $p 2 0.45 $c/gate $c/sample vdda $vdda]
+    lappend row0 [list xmtc $p 0.5 2 $c/gate pbias vdda $vdda]
     lappend row0 [list xmpx $p 2 1 $c/gate $c/gate vdda $vdda]
     lappend row0 [list xmpo $p 2 1 $c/guard $c/gate vdda $vdda]
     lappend row0 [list xmcl $p 9 2 $c/sourcec pbias vdda $vdda]
