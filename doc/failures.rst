@@ -138,17 +138,17 @@ follower is wider and the sinks are low-density devices. The folding node sits a
 every input-branch device keeps at least 153 mV from baseline to +0.7 V of CSA output there (table below,
 from ``signoff sim ... csa_margins`` at each corner).
 
-======  ==================  ==================  ==================
-device  slow_cold rest/+0.7  typical rest/+0.7  fast_hot rest/+0.7
-======  ==================  ==================  ==================
-xm1     2117 / 2117         2649 / 2649         2873 / 2873
-xmp1    184 / 179           217 / 213           251 / 247
-xmp2    994 / 153           1656 / 815          2034 / 1188
-xmn4    663 / 663           485 / 485           275 / 275
-xmn3    160 / 160           171 / 171           182 / 182
-======  ==================  ==================  ==================
+======  ==========  ==========  ==========
+device  slow_cold   typical     fast_hot
+======  ==========  ==========  ==========
+xm1     2117, 2117  2649, 2649  2873, 2873
+xmp1    184, 179    217, 213    251, 247
+xmp2    994, 153    1656, 815   2034, 1188
+xmn4    663, 663    485, 485    275, 275
+xmn3    160, 160    171, 171    182, 182
+======  ==========  ==========  ==========
 
-Margins are vds minus vdsat in mV. The follower's sink xmfsk has 112 mV at fast_hot and is not part of the
+Margins are vds minus vdsat in mV, at rest and at the worst point up to +0.7 V of CSA output. The follower's sink xmfsk has 112 mV at fast_hot and is not part of the
 input branch.
 
 No operating point in reset at slow_cold

@@ -22,13 +22,13 @@ Each block is one hand-written SPICE subcircuit in design/, and ginger_peak.spic
 
 | cell | what it holds |
 |---|---|
-| bias | mirrors of the 10 uA master current into one 10 uA current for each block, and the CSA reference |
-| csa | NMOS-input folded cascode with a follower inside the loop, Cf = 100 fF, Cinj = 50 fF, Krummenacher leakage network with its integrator, reset switch and fast-settle mode |
-| shaper | stage 1 Rd and Cd into R1 parallel C1 (gain 3), stage 2 R2 into R3 parallel C3, all time constants 0.464 us |
-| trigger_comparator | fast CR-RC stage (0.08 us, gain 6) on the CSA output, comparator with hysteresis sized for about 1.3 mV (not measured yet), output on vddd |
-| peak_detector | two hold_cell instances (OTA, one-way charging device, 2 pF hold capacitor, guarded hold switch, bleed, read buffer), mux of the buffered outputs, level shifters |
+| bias | mirrors of the 10 uA master current into one 10 uA current for each block, and the CSA reference vref (0.33 V at typical) |
+| csa | NMOS-input folded cascode (input device 400u/1u) with its PMOS cascode gate referred to vdda and a follower inside the loop, Cf = 100 fF, Cinj = 50 fF, bias lines filtered at 20 us or less and bypassed in fast mode, Krummenacher leakage network with its integrator, reset switch and fast-settle mode |
+| shaper | stage 1 Rd and Cd into R1 parallel C1 (gain 3), stage 2 R2 into R3 parallel C3, 4u/4u amplifier loads, and a 2-bit peaking trim (ptrim0, ptrim1) that switches 4% and 8% shares of Cd, C1 and C3 at the amplifiers' virtual grounds |
+| trigger_comparator | fast CR-RC stage (0.08 us, gain 6) on the CSA output with 4u/8u mirror loads and a short output device, comparator with 1u/4u loads and hysteresis of 1.45 to 1.76 mV, output on vddd |
+| peak_detector | two hold_cell instances (OTA, one-way charging device with a tail cut, 2 pF hold capacitor, guarded hold switch, bleed, read buffer), mux of the buffered outputs, level shifters; drawn in layout/peak_detector.tcl |
 | output_buffer | PMOS source follower with its n-well on its source, and the atest switch |
-| level_shifter | vddd to vdda shifter used by csa, peak_detector and output_buffer |
+| level_shifter | vddd to vdda shifter used by csa, shaper, peak_detector and output_buffer |
 
 rtl/sequencer.sv is the sequencer (10 MHz). It holds the CSA in reset and fast mode after rst_n, steers
 events to the cells in turn, shows the oldest held cell, and sets pileup and lost.
@@ -45,6 +45,7 @@ events to the cells in turn, shows the oldest held cell, and sets pileup and los
 | out, atest | out | held level, and its copy on the test pad while atest_en is high |
 | trigger | out | fast stage over threshold (vddd logic) |
 | sample_a, sample_b, bleed_a, bleed_b, select_b, atest_en, csa_reset, csa_fast | in | controls from the sequencer (vddd logic) |
+| ptrim0, ptrim1 | in | static peaking-time trim (vddd logic), set once at test at 27 C; code 1 centres the typical corner |
 | vdda, vddd, vss | supply | 2.7 to 3.6 V, 1.08 to 1.32 V, ground |
 
 ## Results
