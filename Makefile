@@ -1,4 +1,4 @@
-# ginger-peak: build the sequencer for co-simulation, run benches and tests
+# ginger-peak: build the logic netlist and the layout, run benches and tests
 CONFIG := signoff/ginger_peak.toml
 CORNER ?= typical
 BENCH ?= chain

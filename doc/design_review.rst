@@ -1,115 +1,217 @@
 Design review
 =============
 
-The plan of the channel was reviewed before design, and a second review of the plan followed. This table
-keeps each finding, its severity, the fix, and the row, test or run that covers it with its result. Figures
-come from the runs named in the last column. A row of the sign-off configuration is named in double
-backquotes, and its figures are those of the CI run in the README's table.
+The plan of the channel was reviewed before design, a second review of the plan followed, the first cut was
+then reviewed as a designer would read it, and the plan as revised for that review was read once more. These
+tables keep each finding by its identifier, its severity, the fix, and the row, test or run that covers it
+with its result. A row of the sign-off configuration is named in double backquotes, and its figures are
+those of the sign-off run that the README names. The droop, cell match and channel rows of that run use the
+extracted peak detector, with the other blocks as schematics.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 32 30
+   :widths: 5 27 8 30 30
 
-   * - Failing case
+   * - Id
+     - Failing case
      - Severity
      - Fix
      - Covered by, result
-   * - Shaper stage 1 as Cd into R1 parallel C1 is CR-RC, so gain and peaking are wrong and stage 1 clips.
+   * - R1
+     - Shaper stage 1 as Cd into R1 parallel C1 is CR-RC, so gain and peaking are wrong and stage 1 clips.
      - serious
      - Rd in series with Cd, Rd Cd = R1 C1 = R3 C3, stage 1 CR-RC with gain R1/Rd = 3.
-     - ``peaking_time`` and ``gain_typical`` rows: 0.988 us and 20.18 mV/fC at typical.
-   * - With Cd on the CSA output the CSA loop gain is 15 to 20, so gain drops 5%.
+     - ``peaking_time`` and ``gain_typical``: 0.993 us and 20.28 mV/fC at typical. Met.
+   * - R2
+     - With Cd on the CSA output the CSA loop gain is 15 to 20, so gain drops 5%.
      - serious
      - Follower inside the CSA loop; Cf is taken from the follower output.
-     - Scratch loop-gain run of the CSA with the shaper and trigger load: 94 at 1 MHz. ``csa_stability`` row.
-   * - Time constants of 0.5 us put peaking at 1.216 us at slow_cold.
+     - ``csa_stability`` 59.8 deg worst (slow_cold); ``nonlinearity`` 0.19% worst. Met.
+   * - R3
+     - Time constants of 0.5 us put peaking at 1.216 us at slow_cold, and the crossings spread it 1.52 times.
      - serious
-     - Time constants of 0.485 us in the plan; 0.464 us here, which centres the measured peaking time
-       (amplifier delay about 60 ns) between fast_hot and slow_cold.
-     - ``peaking_time`` row at every corner. The crossed corners are not run yet.
-   * - The gain chain came to 18.8 to 19.1 mV/fC at typical, under the limit.
+     - 2-bit trim of Cd, C1 and C3 chosen at 27 C (see F5).
+     - ``peaking_time``: 0.886 to 1.135 us over the corners; crossed corners in doc/crossed_corners.rst.
+   * - R4
+     - The gain chain came to 18.8 to 19.1 mV/fC at typical, under the limit.
      - serious
-     - Shaper gain near 7.8, centred on 20.0 mV/fC; transfer drives the detector model, not Cinj.
-     - ``gain_typical`` row: 20.18 mV/fC.
-   * - The leakage diode followed the default temperature law (1.8 uA at 85 C).
+     - Shaper gain centred on 20.0 mV/fC; transfer drives the detector model, not Cinj.
+     - ``gain_typical`` 20.28 mV/fC; ``gain_corners`` 18.51 to 22.47 mV/fC. Met.
+   * - R5
+     - The leakage diode followed the default temperature law (1.8 uA at 85 C).
      - serious
      - XTI = 0 and EG = 0; every bench prints its leakage and stops outside 5%.
-     - Every bench prints ``leakage_na``; the stability bench checks each of its runs. Detector model alone,
-       with in at 0.6 V, at -20, 27 and 85 C: 1.0026 nA at each (a scratch operating point of the model).
-   * - Start-up takes about 24 ms with the 80 pA network.
+     - Every bench prints ``leakage_na`` (1.0026 to 1.0028 nA in the run); the stability bench checks each of
+       its runs.
+   * - R6
+     - Start-up takes about 24 ms with the 80 pA network.
      - serious
      - CSA reset switch across Cf and a fast-settle mode, driven by the sequencer.
-     - ``startup`` row, with a 15 fC event after start-up that must read right: 39.0 to 41.8 us over the
-       corners, met. The bench gives csa_reset and csa_fast from sources with the sequencer's windows.
-   * - The trigger on shaper stage 1 stays high 2.3 to 4.3 us, so a second event gives no edge.
+     - ``startup``: 53.9 to 71.4 us, with the 15 fC event after start-up within 2% of its settled value. Met.
+   * - R7
+     - The trigger on shaper stage 1 stays high 2.3 to 4.3 us, so a second event gives no edge.
      - serious
-     - Fast CR-RC stage (0.08 us here) on the CSA output inside the trigger comparator.
-     - Scratch run of the trigger comparator: a 30 fC step stays over threshold 0.59, 0.70 and 0.48 us at
-       typical, slow_cold and fast_hot. ``second_event_pileup`` and ``second_event_other_cell`` rows: met at
-       typical (pileup set at 1.5 us, three readouts).
-   * - A 1:N compensation mirror makes Is fall with leakage and gives 4.9 mV of undershoot.
+     - Fast CR-RC stage (0.08 us) on the CSA output inside the trigger comparator.
+     - Own rows ``trigger_release`` (30 fC high for 0.450 to 0.693 us), ``second_event_pileup`` and
+       ``second_event_other_cell`` (met at typical).
+   * - R8
+     - A 1:N compensation mirror makes Is fall with leakage and gives 4.9 mV of undershoot.
      - serious
-     - The network keeps Is fixed (67.7 pA at every leakage), with a separate integrator on the compensation node.
-     - ``leakage_loop_stability`` row over 10 pA to 5 nA: 75.6 deg worst, met. ``baseline_shift`` row: 0 mV.
-   * - Cell offsets of 2 mV rms leave 8 mV at 2.83 sigma; a mux on hold nodes shares charge.
+     - The network keeps Is fixed, with a separate integrator on the compensation node.
+     - ``leakage_loop_stability`` over 10 pA to 5 nA: 69.6 deg worst. ``baseline_shift``: 0 mV. Met.
+   * - R9
+     - Cell offsets of 2 mV rms leave 8 mV at 2.83 sigma; a mux on hold nodes shares charge.
      - serious
-     - Large input pairs; the mux switches buffered outputs; match events start from the same settled baseline.
-     - ``cell_match`` row over 16 seeds: 3.8 mV at most over 15 seeds; seed 3 has no operating point, pending.
-   * - Edge detector history at 0 fires at reset release; read_done with valid low returns a peaking cell.
+     - Large input pairs; the mux switches buffered outputs; match events start from one settled baseline.
+     - ``cell_match`` on the extracted peak detector over 16 seeds: 2.90 mV worst. Met.
+   * - R10
+     - Edge detector history at 0 fires at reset release; read_done with valid low returns a peaking cell.
      - serious
      - Edge history from the synchronised level; read_done ignored while valid is low, two-flop synchroniser,
        two cycles long.
      - Icarus test ``tests/sequencer_test.sv`` with these cases: 95 passed, 0 failed.
-   * - The threshold moves with the offset of the fast stage too.
+   * - M1
+     - The threshold moves with the offset of the fast stage too.
      - minor
-     - Offset of the fast stage and comparator together kept near 1 mV rms by large input pairs.
-     - ``trigger_one_fc`` row over 16 seeds: 3 seeds fail, pending.
-   * - Small steps return exponentially, so the undershoot grows with charge up to 7 fC.
+     - Long mirror loads in the fast stage and the comparator (see F3).
+     - ``trigger_one_fc`` over 16 seeds: no fault in any seed. Met.
+   * - M2
+     - Small steps return exponentially, so the undershoot grows with charge up to 7 fC.
      - minor
      - The kink is a line of the nonlinearity budget.
-     - ``nonlinearity`` row: 0.030% at typical (3.3% at slow_cold, pending).
-   * - The lock has only a configuration of kind models.
+     - ``nonlinearity``: 0.048 to 0.193%. Met.
+   * - M3
+     - The lock has only a configuration of kind models.
      - minor
-     - The peak detector gets its own configuration of kind analog when drawn.
-     - Not built yet; listed in signoff/pending.
-   * - CPU time of the sign-off run.
+     - The peak detector has its own configuration of kind analog, and its layout key in the channel's.
+     - ``signoff run signoff/peak_detector.toml``: DRC, LVS and ``droop`` (0.058 to 0.060 mV) pass.
+   * - M4
+     - CPU time of the sign-off run.
      - minor
      - None needed.
-     - Measured on the whole run (see the README).
+     - Measured: 102 core-minutes for the channel's configuration and 1.5 for the peak detector's.
 
 Second review
 -------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 8 32 30
+   :widths: 5 27 8 30 30
 
-   * - Failing case
+   * - Id
+     - Failing case
      - Severity
      - Fix
      - Covered by, result
-   * - Shorting Cf in reset opens the leakage loop, so the compensation node is unsettled when reset ends.
+   * - 1
+     - Shorting Cf in reset opens the leakage loop, so the compensation node is unsettled when reset ends.
      - serious
      - Separate controls: csa_reset opens Cf's switch 10 us after rst_n, csa_fast keeps the fast loop 50 us,
        the CSA parks the compensation node in reset, and the sequencer takes events only 250 us after rst_n.
-     - ``startup`` row from supplies at zero with the sequencer's windows, and a 15 fC event after start-up:
-       met at every corner. Fixed.
-   * - A cell released just before an event keeps its old level and presents it as a new peak.
+     - ``startup`` from supplies at zero with the sequencer's windows: 53.9 to 71.4 us. Met.
+   * - 2
+     - A cell released just before an event keeps its old level and presents it as a new peak.
      - serious
      - A released cell tracks 20 cycles before it may peak; an event before then is lost.
-     - Icarus test case (release, trigger one clock later: lost), passing. Not yet run on transistors, so it
-       stays on the pending list.
-   * - Trigger offset and hysteresis are as large as the 0.5 fC threshold.
+     - Icarus test case, passing. On transistors with the logic, own rows ``release_lost`` (lost set by an
+       event 100.1 ns after the release) and ``release_no_stale`` (two readouts, 204.4 and 411.4 mV for
+       10 and 20 fC). Met at typical.
+   * - 3
+     - Trigger offset and hysteresis are as large as the 0.5 fC threshold.
      - serious
-     - Fast stage gain of 6, so 0.5 fC is 11 mV at the comparator; hysteresis sized for about 1.3 mV, not
-       measured yet.
-     - ``trigger_one_fc`` row: 12 of 16 seeds pass; in 3 the comparator is high at rest or misses 1 fC, and
-       seed 3 has no operating point. Still open and pending.
-   * - Start-up and baseline rows pass with a saturated CSA, because Cd blocks DC.
+     - Fast stage gain of 6 (0.5 fC is 11 mV), long loads, hysteresis measured.
+     - ``trigger_one_fc`` over 16 seeds: no fault. Own row ``trigger_hysteresis``: 1.45 to 1.76 mV. Met.
+   * - 4
+     - Start-up and baseline rows pass with a saturated CSA, because Cd blocks DC.
      - serious
-     - Both benches inject 15 fC after settling and fail unless the held level is within 20% of 300 mV.
-     - ``startup`` and ``baseline_shift`` rows: the 15 fC event read 305 mV after start-up and at 10 pA and
-       5 nA at typical (``signoff sim`` runs). Fixed.
+     - Both benches inject 15 fC after settling; start-up within 2% of the settled value, baseline within
+       20% of 300 mV.
+     - ``startup`` and ``baseline_shift``: met at every corner.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - F1
+     - 13.9 mV/fC, 3.3% and 13.9% pileup at slow_cold; no operating point in reset there.
+     - serious
+     - Cascode gate from a diode to vdda, vref 0.33 V, wider follower, low-density sinks.
+     - ``gain_corners`` 18.51 mV/fC, ``nonlinearity`` 0.048%, ``pileup`` 0.078% and ``function_corners`` 4
+       at slow_cold. Own row ``piled_event`` 0.54% worst, own row ``csa_headroom`` 152 mV worst. Met.
+   * - F2
+     - Seed 3 has no operating point; seeds 13 and 14 fail with vth at 0.67 V.
+     - serious
+     - Lower offset, so no seed rests inside the hysteresis. Seeds 13 and 14 were the operating-point search
+       caught in the comparator's positive feedback; all 16 converge at 0.67 V with the new comparator
+       (scratch run).
+     - ``cell_match`` and ``trigger_one_fc``: every one of 16 seeds has an operating point. Met.
+   * - F3
+     - Fast stage and comparator offset 6.4 mV rms.
+     - serious
+     - 4u/8u fast-stage loads with a short output device, 1u/4u comparator loads.
+     - Scratch run over 16 seeds: 1.26 mV rms about a mean of -2.05 mV. ``trigger_one_fc`` met.
+   * - F4
+     - ENC 238.7 e- at typical and 249.6 e- at fast_hot.
+     - serious
+     - Compensation device near 2qI, quiet bias filters, larger input device, longer shaper loads.
+     - ``enc``: 175.0 e- worst (slow_cold), under 200. Table in doc/noise.rst.
+   * - F5
+     - Peaking time 1.214 us (ss, 2.7 V, 85 C, wcs) and 0.795 us (ff, 2.7 V, -20 C, bcs).
+     - serious
+     - 2-bit trim of Cd, C1 and C3 in 4% steps, chosen at 27 C.
+     - Crossed corners in doc/crossed_corners.rst; ``peaking_time`` 0.886 to 1.135 us. Met.
+   * - F6
+     - Shaper baseline spread 21 mV sigma over seeds, near the hold OTA's range at slow_cold.
+     - serious
+     - 4u/4u shaper amplifier loads.
+     - Cell A's held level spread 9.2 mV sigma over 16 seeds (scratch run); ``cell_match`` met.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - G1
+     - The cascode to vdda alone does not give +0.7 V of linear swing at 2.7 V.
+     - serious
+     - vref lowered to 0.33 V and a wider follower, so the high-impedance node sits lower.
+     - Own rows ``csa_headroom`` (152 mV worst, at slow_cold) and ``piled_event`` (0.54% worst). Met.
+   * - G2
+     - Long fast-stage output device drops its second pole under the crossover.
+     - serious
+     - The output device stays 12u/1u; the compensation moved to 16u with a 12u nulling resistor.
+     - Own rows ``trigger_stability`` (72.3 deg worst) and ``trigger_one_edge`` (one edge at every corner).
+       Met.
+   * - G3
+     - A slow bias filter delays start-up past 1 ms.
+     - serious
+     - Filters of 20 us or less, bypassed while csa_fast is high.
+     - ``startup`` with the 2% check: 71.4 us worst. Met.
+   * - G4
+     - The noise table cannot reach 150 e- at typical.
+     - serious
+     - Halved shaper resistors with doubled capacitors, larger input device, the untraced 81 e- placed.
+     - ``enc`` 175.0 e- worst, met; ``enc_stretch`` (150) missed, listed.
+   * - G5
+     - The trim switches cannot turn on from vddd.
+     - serious
+     - A level shifter a bit, switches driven from vdda at the amplifiers' virtual grounds.
+     - The shaping bench steps all four codes at every corner (0.781 to 1.284 us at 27 C). Met.

@@ -157,24 +157,30 @@ proc centre_side {side} {
 # Positions are distances u from the centre line. Side A is the mirror image of
 # side B: x = -u and every device flipped.
 set half_band [expr {6 * $trunk_pitch}]
+# Devices of one row from start outward, a well gap between different wells; returns the row's end
+proc place_row {side r devices start} {
+    global placed gap well_gap
+    set u $start
+    set previous ""
+    foreach d $devices {
+        lassign [device_cell [lindex $d 1] [lindex $d 2] [lindex $d 3]] name bbox
+        set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+        set well [lindex $d 7 1]
+        if {$previous ne "" && $well ne $previous} { set u [expr {$u + $well_gap}] }
+        set previous $well
+        lappend placed($side,$r) [list $d [expr {$u + $width / 2.0}]]
+        set u [expr {$u + $width + $gap}]
+    }
+    return $u
+}
+
 set centre_end 0
 foreach side {a b} {
     lassign [centre_side $side] row0 core row1
     set centre($side,0) [concat $row0 $core]
     set centre($side,1) $row1
     foreach r {0 1} {
-        set u $half_band
-        set previous ""
-        foreach d $centre($side,$r) {
-            lassign [device_cell [lindex $d 1] [lindex $d 2] [lindex $d 3]] name bbox
-            set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-            set well [lindex $d 7 1]
-            if {$previous ne "" && $well ne $previous} { set u [expr {$u + $well_gap}] }
-            set previous $well
-            lappend placed($side,$r) [list $d [expr {$u + $width / 2.0}]]
-            set u [expr {$u + $width + $gap}]
-        }
-        set centre_end [expr {max($centre_end, $u)}]
+        set centre_end [expr {max($centre_end, [place_row $side $r $centre($side,$r) $half_band])}]
     }
 }
 
@@ -185,18 +191,7 @@ foreach side {a b} {
     set c [string toupper $side]
     set rows [hold_cell $c]
     for {set r 0} {$r < 3} {incr r} {
-        set u $cell_start
-        set previous ""
-        foreach d [lindex $rows $r] {
-            lassign [device_cell [lindex $d 1] [lindex $d 2] [lindex $d 3]] name bbox
-            set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-            set well [lindex $d 7 1]
-            if {$previous ne "" && $well ne $previous} { set u [expr {$u + $well_gap}] }
-            set previous $well
-            lappend placed($side,$r) [list $d [expr {$u + $width / 2.0}]]
-            set u [expr {$u + $width + $gap}]
-        }
-        set cell_end [expr {max($cell_end, $u)}]
+        set cell_end [expr {max($cell_end, [place_row $side $r [lindex $rows $r] $cell_start])}]
     }
 }
 

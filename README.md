@@ -50,42 +50,69 @@ events to the cells in turn, shows the oldest held cell, and sets pileup and los
 
 ## Results
 
-All figures are from the schematic and come from `signoff run signoff/ginger_peak.toml` in CI's `.ci/run` on a
-clean clone of commit d7bd35c (2026-12-20), which ended SIGNOFF OPEN. Rows marked pending stand in
+All figures come from `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml` on
+commit 3a7e219 (2026-12-20), run outside CI on 7 cores. The channel's run met every transistor row. The
+droop, cell match and channel rows simulate the extracted peak detector with the other blocks as schematics,
+which signoff's table labels "schematic" because most blocks are. The stability bench breaks loops in copies
+of the schematic subcircuits, so hold_stability is on the schematic hold cell. Rows marked pending stand in
 signoff/pending with their reasons.
 
 | row | limit | typical | worst over the corners | status |
 |---|---|---|---|---|
 | function_typical (events read) | at least 4 | 4 | | met |
-| function_corners | at least 4 | 4 | no operating point at slow_cold | pending |
-| gain_typical | 19 to 21 mV/fC | 20.18 | | met |
-| gain_corners | 17 to 23 mV/fC | 20.18 | 13.91 (slow_cold) | pending |
-| nonlinearity | at most 1 % | 0.030 | 3.30 (slow_cold) | pending |
-| peaking_time | 0.8 to 1.2 us | 0.988 | 0.819 (fast_hot), 1.177 (slow_cold) | met |
-| enc | at most 250 e- | 238.7 | 249.6 (fast_hot) | met |
-| enc_stretch | at most 150 e- | 238.7 | 249.6 (fast_hot) | stretch, missed |
-| droop (85 C) | at most 2 mV | 0.043 | 0.071 (slow_cold) | met |
-| pileup | at most 2 % | 0.30 | 13.86 (slow_cold) | pending |
-| cell_match (16 seeds) | at most 8 mV | 3.8 over 15 seeds | seed 3 has no operating point | pending |
-| power | at most 2.5 mW | 2.33 | | met |
+| function_corners | at least 4 | 4 | 4 at every corner | met |
+| gain_typical | 19 to 21 mV/fC | 20.28 | | met |
+| gain_corners | 17 to 23 mV/fC | 20.28 | 18.51 (slow_cold), 22.47 (fast_hot) | met |
+| nonlinearity | at most 1 % | 0.132 | 0.193 (fast_hot) | met |
+| peaking_time | 0.8 to 1.2 us | 0.993 | 0.886 (fast_hot), 1.135 (slow_cold) | met |
+| enc | at most 250 e- | 170.8 | 175.0 (slow_cold) | met |
+| enc_stretch | at most 150 e- | 170.8 | 175.0 (slow_cold) | stretch, missed |
+| droop (85 C, extracted block) | at most 2 mV | 0.048 | 0.104 (slow_cold) | met |
+| pileup | at most 2 % | 0.263 | 0.300 (fast_hot) | met |
+| cell_match (16 seeds, extracted block) | at most 8 mV | 2.90 worst seed | | met |
+| power | at most 2.5 mW | 2.353 | | met |
 | baseline_shift | at most 5 mV | 0 | 0 | stretch, met |
-| csa_stability | at least 45 deg | 52.5 | 52.5 (typical) | met |
-| shaper_stability | at least 45 deg | 75.3 | 73.3 (fast_hot) | met |
-| hold_stability | at least 45 deg | 71.7 | 69.9 (fast_hot) | met |
-| leakage_loop_stability | at least 45 deg | 81.9 | 75.6 (fast_hot) | met |
-| startup | at most 1000 us | 39.0 | 41.8 (slow_cold) | met |
+| csa_stability | at least 45 deg | 62.3 | 59.8 (slow_cold) | met |
+| shaper_stability | at least 45 deg | 53.6 | 51.6 (fast_hot) | met |
+| hold_stability | at least 45 deg | 71.1 | 70.3 (fast_hot) | met |
+| leakage_loop_stability | at least 45 deg | 78.1 | 69.6 (fast_hot) | met |
+| startup | at most 1000 us | 53.9 | 71.4 (fast_hot) | met |
 | model_agreement | at most 2 % | | | pending, no model yet |
 | sequencer_bench | 0 failures | | | pending, no model yet |
 | sequencer_reset | 0 unknown outputs | 0 | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | pending, no flow yet |
-| trigger_one_fc (own, 16 seeds) | 0 faults | 0 in 12 seeds | 1 or 2 in 3 seeds, seed 3 has no operating point | pending |
+| droop, peak_detector alone (extracted) | at most 2 mV | 0.058 | 0.060 (slow_cold) | met, with DRC and LVS |
+| trigger_one_fc (own, 16 seeds) | 0 faults | 0 in every seed | | met |
+| trigger_one_edge (own) | exactly 1 | 1 | 1 at every corner | met |
+| trigger_release (own) | at most 0.9 us | 0.574 | 0.693 (slow_cold) | met |
+| trigger_hysteresis (own) | at most 2 mV | 1.66 | 1.76 (fast_hot) | met |
+| trigger_stability (own) | at least 45 deg | 72.8 | 72.3 (slow_cold) | met |
+| piled_event (own) | at most 2 % | 0.44 | 0.54 (slow_cold) | met |
+| csa_headroom (own) | at least 150 mV | 171.4 | 152.0 (slow_cold) | met |
 | second_event_pileup (own) | at least 1 | 1 | | met |
 | second_event_other_cell (own) | 3 readouts | 3 | | met |
+| release_lost (own) | at least 1 | 1 | | met |
+| release_no_stale (own) | 2 readouts | 2 | | met |
 
-In that run the chain bench read 42.3, 607.1, 302.9 and 200.3 mV above the baseline for 2, 30, 15 and 10 fC
-at typical. Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss,
-2.7 V, -20 C, passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from
-.noise at the shaper output. The peak detector is not drawn yet, so droop and cell match are on the schematic.
+In that run the chain bench read 42.1, 610.1, 304.3 and 201.9 mV above the baseline for 2, 30, 15 and 10 fC
+at typical, 39.1, 557.2, 279.7 and 184.7 mV at slow_cold, and 45.1, 675.2, 336.7 and 224.0 mV at fast_hot.
+Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
+passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The shaping bench chose trim code 1 at typical,
+0 at slow_cold and 3 at fast_hot. The noise figure is an estimate from .noise at the shaper output, broken
+down by device in doc/noise.rst. The crossings of process, supply, temperature and passives that the locked
+corners leave out were run once outside CI (`make crossed`), and doc/crossed_corners.rst records them.
+
+## Layout
+
+layout/peak_detector.tcl draws the whole peak detector in Magic from the kit's device generators, with its
+wires placed by the script: cell B, and cell A as its mirror image about the centre line, each 2 pF hold
+capacitor outboard of its cell, interdigitated input pairs and mirror loads with end dummies, the hold node
+on one Metal3 track under a Metal5 plate on the guard net, and the level shifters and read mux on the
+centre line. `make layout` writes build/layout/peak_detector.gds (457.6 by 80.1 um, 36646 um2), and
+`make layout-png` draws doc/peak_detector_layout.png. signoff/peak_detector.toml judges the block alone
+(DRC, LVS and droop at 85 C with a shaper-like input and the output buffer's follower as load).
+
+![peak detector layout](doc/peak_detector_layout.png)
 
 ## Sign-off
 
@@ -97,14 +124,21 @@ signoff/pending, which also lists the parts not built yet.
 ## Build and test
 
 ```
-make          # builds the logic netlist and runs the chain bench at the typical corner
+make          # builds the logic netlist and the layout, and runs the chain bench at the typical corner
 make test     # the own tests, then signoff run on each configuration in signoff/
 ```
 
-`make bench BENCH=noise CORNER=slow_cold` runs one bench at one corner. The benches are plain ngspice decks in
-benches/, around the fixture in benches/fixture.spice (supplies, references, the detector model and the pad
-loads). The benches with the sequencer in the loop run its synthesised gates on XSPICE's event-driven
-primitives; `make rtl` writes that netlist with Yosys.
+`make` prints the chain's four readouts as readout_1_mv to readout_4_mv. `make bench BENCH=noise
+CORNER=slow_cold` runs one bench at one corner. The benches are plain ngspice decks in benches/, around the
+fixture in benches/fixture.spice (supplies, references, the detector model, the trim pins and the pad
+loads). Outside CI, `make crossed` runs each block's shortest bench at the crossed corners, and `make
+noise-breakdown CORNER=typical` prints the per-device noise table.
 
-The tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog, Tcl 8.6 and signoff, with
-the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs make and Tcl when they are missing.
+The benches with the sequencer in the loop run its synthesised gates on XSPICE's event-driven primitives,
+and `make rtl` writes that netlist with Yosys from the same RTL. Co-simulating the RTL in Icarus through
+ngspice's d_cosim was tried first: it forced a timepoint at every clock edge, ran at about 25 s for each
+microsecond of the channel and reported time reversal after rejected steps (doc/failures.rst).
+
+The tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog, Magic, Netgen, KLayout,
+Tcl 8.6 and signoff, with the IHP SG13G2 kit under $PDK_ROOT. .ci/run installs make and Tcl when they are
+missing and stops if another tool is missing.
