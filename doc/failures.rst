@@ -280,3 +280,12 @@ The peak detector's configuration could not resolve the level_shifter subcircuit
 schematic, and a list of two schematic files is refused. The level shifter is listed as a second cell
 with no layout. A hold bench that included the output buffer's file pulled in the schematic level shifter
 and was then judged on the schematic, so the bench writes the buffer's follower devices out itself.
+
+Open failures
+-------------
+
+- At the crossing tt, 3.3 V, 27 C with passives wcs (``make crossed`` on commit 3a7e219), mismatch seed 3
+  of the trigger bench has no operating point. The same deck with the hysteresis device xh2 removed
+  converges, rests 8.8 mV from the threshold and fires on 1 fC, so the comparator is not bistable there and
+  the operating-point search is caught in its positive-feedback loop. The hysteresis will need a form whose
+  loop the operating-point search can step through. This stands in signoff/pending.
