@@ -51,7 +51,11 @@ events to the cells in turn, shows the oldest held cell, and sets pileup and los
 ## Results
 
 All figures come from `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml` on
-commit 3a7e219 (2026-12-20), run outside CI on 7 cores. The channel's run met every transistor row. The
+commit 3a7e219 (2026-12-20), run outside CI on 7 cores. The channel's run met every transistor row. CI's
+`.ci/run` on a clean clone of commit e9dcb9e printed the same figures (spec/values.csv equal line for line), ended SIGNOFF OPEN for the channel and SIGNOFF PASS for
+the peak detector, and took 19 minutes on 8 cores, 120 core-minutes in all. Between the two commits the
+circuits and benches did not change, and the layout script was refactored to draw the same geometry
+(KLayout's LayoutDiff found the two GDS files equal). The
 droop, cell match and channel rows simulate the extracted peak detector with the other blocks as schematics,
 which signoff's table labels "schematic" because most blocks are. The stability bench breaks loops in copies
 of the schematic subcircuits, so hold_stability is on the schematic hold cell. Rows marked pending stand in
