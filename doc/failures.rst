@@ -233,13 +233,13 @@ lower offset removes.
 Comparator switching and the timestep
 -------------------------------------
 
-In the first whole run of the reworked channel (``signoff run`` outside CI, 15:17 on the day of this
-revision) two of the 16 trigger seeds stopped with a timestep too small while a 0.2 mV/us ramp of vth
-took the comparator through its trip point, and a transfer run at typical stopped the same way at the
-moment 1 fC fired the comparator. The comparator's inner nodes carried no wire estimate, so the
-regeneration through the hysteresis device ran on device capacitance alone. The comparator now has wire
-estimates on c1, c2 and hit, and the hysteresis is measured in its own bench at 1 mV/us, so the mismatch
-runs of the trigger bench no longer ramp.
+In the first whole ``signoff run`` of the reworked channel, outside CI, two of the 16 trigger seeds stopped
+with a timestep too small while a 0.2 mV/us ramp of vth took the comparator through its trip point. A
+transfer run at typical with the hold cells' tail cut (below) stopped the same way at the moment 1 fC fired
+the comparator, and the same deck finished with a 5 fF capacitor on the comparator's output node or with a
+lower gmin, so the failure is a numerical one at the comparator's regeneration. The comparator now carries
+the wire estimates on c1, c2 and hit that it lacked, and the hysteresis is measured in its own bench at
+0.2 mV/us at the three corners only, so the mismatch runs of the trigger bench no longer ramp.
 
 Overshoot after extraction
 --------------------------
