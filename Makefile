@@ -6,7 +6,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout chain bench crossed noise-breakdown sequencer-test test layout-png lock clean
+.PHONY: all rtl layout chain bench crossed noise-breakdown test-mode sequencer-test test layout-png lock clean
 
 all: chain
 
@@ -33,6 +33,11 @@ crossed: rtl layout
 noise-breakdown: rtl layout
 	signoff sim $(CONFIG) noise_breakdown --corner $(CORNER) -j 1
 	@cat $(BUILD)/signoff/ginger_peak.sim.noise_breakdown/spec/noise_breakdown/$(CORNER)/post.log
+
+# test mode on transistors: three tester steps through Cinj, gain and linearity by benches/test_mode.py
+test-mode: rtl layout
+	signoff sim $(CONFIG) test_mode --corner $(CORNER) --out $(BUILD)/test_mode
+	@cat $(BUILD)/test_mode/spec/test_mode/$(CORNER)/post.log
 
 sequencer-test:
 	mkdir -p $(BUILD)

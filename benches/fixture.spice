@@ -3,6 +3,7 @@
 
 .subckt fixture in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en
 + csa_reset csa_fast vdda vddd ileak=1n vth_offset=11m ramp=0 ptrim=1
++ inject_at=1 inject_gap=20u inject1=0 inject2=0 inject3=0
 * SUPPLIES
 * ramp=1 brings supplies and references up from zero in 10 us, as at power-up
 vsupply_a supply_a 0 pwl(0 {vdd*(1-ramp)} 10u {vdd})
@@ -23,7 +24,11 @@ cth vth 0 10p
 
 * DETECTOR AND INJECTION PAD
 xdetector in 0 detector ileak={ileak}
-vinject inject 0 0
+* The tester's three falling steps on inject, inject1 to inject3 volts, each draw Cinj times the step from
+* the input as a detector's electrons would
+vinject inject 0 pwl(0 0 {inject_at} 0 {inject_at+20n} {-inject1} {inject_at+inject_gap} {-inject1}
++ {inject_at+inject_gap+20n} {-inject1-inject2} {inject_at+2*inject_gap} {-inject1-inject2}
++ {inject_at+2*inject_gap+20n} {-inject1-inject2-inject3})
 * the asked leakage as a voltage, for the check below
 vleakage_asked leakage_asked 0 {ileak}
 rinject inject inject_pad 50

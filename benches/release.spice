@@ -18,6 +18,7 @@ vthird third_time 0 {third}
 
 * RESET AND LOGIC
 vreset rst_n 0 pwl(0 0 2u 0 2.001u {vddd})
+vtest_mode test_mode 0 0
 .include $ROOT/benches/sequencer_hookup.spice
 
 .control

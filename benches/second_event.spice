@@ -13,6 +13,7 @@ iq in 0 pwl(0 0 260u 0 260.001u 1.5u 260.02u 1.5u 260.021u 0
 
 * RESET AND LOGIC
 vreset rst_n 0 pwl(0 0 2u 0 2.001u {vddd})
+vtest_mode test_mode 0 0
 .include $ROOT/benches/sequencer_hookup.spice
 
 .control

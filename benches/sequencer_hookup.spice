@@ -1,5 +1,5 @@
 * Sequencer and slow tester in the loop, through logic bridges at core supply levels.
-* The deck drives rst_n and reads valid, cell, lost, pileup and the tester's strobe.
+* The deck drives rst_n and test_mode and reads valid, cell, lost, pileup and the tester's strobe.
 * CLOCK
 * The 10 MHz clock reaches only the logic, so it stays a logic signal with 1 ns edges. An analog clock source
 * would put four breakpoints in every period of the analog solution.
@@ -7,7 +7,6 @@ vclock_control clock_control 0 0.5
 aclock clock_control d_clk clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=180
 + rise_delay=1n fall_delay=1n)
-vtest_mode test_mode 0 0
 
 * BRIDGES AND LOGIC
 * The sequencer and the tester run as their synthesised gates on XSPICE's event-driven primitives (make rtl

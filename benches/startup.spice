@@ -10,23 +10,15 @@ xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en 
 * 15 FC AT 1450 US, AFTER THE BASELINE HAS SETTLED
 iq in 0 pulse(0 {15e-15/20e-9} {event} 1n 1n 19n 1)
 
-* RESET AND CONTROLS
-* rst_n rises 10 us after the supplies are up, at 20 us. The sequencer then holds csa_reset for 10 us and
-* csa_fast for 50 us (its Icarus test and the gate-netlist test check both windows), and these sources give
-* the same edges. The logic itself is not simulated here: with its 10 MHz clock the 1.5 ms run did not finish
-* in 30 minutes.
-* The reference run starts settled, with no reset and the cells tracking from its operating point.
-vcsa_reset csa_reset 0 pwl(0 0 1u {vddd*powerup} 30u {vddd*powerup} 30.005u 0)
-vcsa_fast csa_fast 0 pwl(0 0 1u {vddd*powerup} 70u {vddd*powerup} 70.005u 0)
-vsample_a sample_a 0 pwl(0 {vddd*(1-powerup)} 1u {vddd} {event+2u} {vddd} {event+2.005u} 0)
-vbleed_a bleed_a 0 pwl(0 {vddd*(1-powerup)} 1u {vddd} {event+0.3u} {vddd} {event+0.305u} 0)
-vsample_b sample_b 0 pwl(0 {vddd*(1-powerup)} 1u {vddd})
-vbleed_b bleed_b 0 pwl(0 {vddd*(1-powerup)} 1u {vddd})
-vselect_b select_b 0 0
-vatest_en atest_en 0 0
+* RESET AND LOGIC
+* rst_n rises 10 us after the supplies are up, at 20 us. The sequencer then gives csa_reset, csa_fast and the
+* cell controls, and its tester reads the event.
+vreset rst_n 0 pwl(0 0 20u 0 20.001u {vddd})
+vtest_mode test_mode 0 0
+.include $ROOT/benches/sequencer_hookup.spice
 
 .control
-save out v.xbench.xdetector.vsense#branch
+save out strobe v.xbench.xdetector.vsense#branch
 tran 100n 1460u
 meas tran leakage find i(v.xbench.xdetector.vsense) at=1400u
 let leakage_na = leakage * 1e9
@@ -46,12 +38,13 @@ let settle_us = last_off * 1e6
 echo "event_mv = $&event_mv"
 
 * SETTLED REFERENCE
+* The same channel from its operating point, with the event 30 us after the sequencer takes events.
 alterparam powerup=0
-alterparam event=60u
+alterparam event=300u
 reset
-tran 100n 70u
-meas tran reference_base find v(out) at=59u
-meas tran reference_held find v(out) at=65u
+tran 100n 310u
+meas tran reference_base find v(out) at=299u
+meas tran reference_held find v(out) at=305u
 let reference_mv = (reference_held - reference_base) * 1000
 let startup_mv = tran1.event_mv
 let error_pct = 100 * abs(startup_mv / reference_mv - 1)

@@ -22,6 +22,9 @@ proc step {name command} {
 foreach test [lsort [glob -directory tests *_test.tcl]] {
     step [file rootname [file tail $test]] [list tclsh $test]
 }
+foreach test [lsort [glob -directory tests *_test.py]] {
+    step [file rootname [file tail $test]] [list python3 $test]
+}
 step sequencer_test [list make --no-print-directory sequencer-test]
 
 # SIGN-OFF

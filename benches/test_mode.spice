@@ -1,0 +1,30 @@
+ginger-peak test mode: three tester steps on inject through Cinj, read from cell A and atest
+.include $ROOT/design/ginger_peak.spice
+.include $ROOT/benches/fixture.spice
+
+* STEPS OF 40, 300 AND 600 MV: 2, 15 AND 30 FC AT 260, 280 AND 300 US
+* The sequencer takes events from 250 us after rst_n rises, once the CSA has settled.
+xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
++ vdda vddd fixture ileak=1n inject_at=260u inject_gap=20u inject1=40m inject2=300m inject3=600m
+
+* RESET AND LOGIC
+vreset rst_n 0 pwl(0 0 2u 0 2.001u {vddd})
+vtest_mode test_mode 0 {vddd}
+.include $ROOT/benches/sequencer_hookup.spice
+
+.control
+save out atest strobe cell v.xbench.xdetector.vsense#branch
+tran 20n 306u
+meas tran leakage find i(v.xbench.xdetector.vsense) at=1u
+let leakage_na = leakage * 1e9
+echo "leakage_na = $&leakage_na"
+if abs(leakage_na - 1) > 0.05
+  echo "ERROR: the detector leaks $&leakage_na nA, 1 nA was asked"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata test_mode.dat v(out) v(atest) v(strobe) v(cell)
+.endc
+.end
