@@ -6,7 +6,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout chain bench crossed noise-breakdown sequencer-test test layout-png lock clean
+.PHONY: all rtl layout chain bench crossed noise-breakdown sequencer-test flow test layout-png lock clean
 
 all: chain
 
@@ -38,6 +38,10 @@ sequencer-test:
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $(BUILD)/sequencer_test.vvp rtl/sequencer.sv tests/sequencer_test.sv
 	vvp -n $(BUILD)/sequencer_test.vvp
+
+# the sequencer through the stock OpenROAD flow, from scratch into build/flow
+flow:
+	tclsh flow/run.tcl
 
 test: rtl layout
 	tclsh tests/run_all.tcl

@@ -1,0 +1,8 @@
+# The port delays follow the built tree, so the SDC is read again before timing repair.
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
