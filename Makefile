@@ -6,7 +6,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout chain bench crossed noise-breakdown test-mode sequencer-test flow test layout-png lock clean
+.PHONY: all rtl layout chain bench crossed noise-breakdown test-mode sequencer-test sequencer-bench flow test layout-png lock clean
 
 all: chain
 
@@ -43,6 +43,12 @@ sequencer-test:
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $(BUILD)/sequencer_test.vvp rtl/sequencer.sv tests/sequencer_test.sv
 	vvp -n $(BUILD)/sequencer_test.vvp
+
+# the sequencer and its tester around the channel model: directed cases and seeded random streams
+sequencer-bench:
+	mkdir -p $(BUILD)
+	$(IVERILOG) -o $(BUILD)/sequencer_bench.vvp model/*.sv rtl/sequencer.sv benches/tester.sv benches/sequencer_bench.sv
+	vvp -n $(BUILD)/sequencer_bench.vvp
 
 # the sequencer through the stock OpenROAD flow, from scratch into build/flow
 flow:

@@ -96,27 +96,28 @@ module sequencer (
     // CELL STATE
     logic [1:0][1:0] mode;        // per cell, index 0 is cell A
     logic [1:0][4:0] recover;     // tracking cycles left after a release
+    logic [1:0]      piled;       // per cell, an event fell on its peak
     logic [4:0]      peak_count;
     logic            active;
     logic            shown;
 
     logic [1:0][1:0] mode_next;
     logic [1:0][4:0] recover_next;
+    logic [1:0]      piled_next;
     logic [4:0]      peak_count_next;
     logic            active_next;
     logic            shown_next;
     logic            lost_next;
-    logic            pileup_next;
     logic            valid_next;
 
     always_comb begin
         mode_next       = mode;
         recover_next    = recover;
+        piled_next      = piled;
         peak_count_next = peak_count;
         active_next     = active;
         shown_next      = shown;
         lost_next       = lost;
-        pileup_next     = pileup;
 
         for (int i = 0; i < 2; i++)
             if (recover[i] != '0)
@@ -133,13 +134,14 @@ module sequencer (
         end
 
         // Readout of the oldest held cell
-        // A read clears lost and pileup, so the flags cover the events since the
-        // previous read. An event in the same cycle as the read sets them again.
+        // A read clears lost, so lost covers the events since the previous read. An
+        // event in the same cycle as the read sets it again. pileup belongs to the
+        // cell, and leaves with the level that it marks.
         if (read_accept) begin
             mode_next[shown]    = TRACK;
             recover_next[shown] = 5'(RECOVER_CYCLES);
+            piled_next[shown]   = 1'b0;
             lost_next           = 1'b0;
-            pileup_next         = 1'b0;
         end
 
         // The mux moves on only when its cell stops holding, so it always shows the oldest
@@ -149,10 +151,11 @@ module sequencer (
         // Trigger, seen against the cell that is active after this cycle's hold
         if (trigger_edge) begin
             if (mode_next[active_next] == TRACK && recover_next[active_next] == '0) begin
-                mode_next[active_next] = PEAK;
-                peak_count_next        = '0;
+                mode_next[active_next]  = PEAK;
+                piled_next[active_next] = 1'b0;
+                peak_count_next         = '0;
             end else if (mode_next[active_next] == PEAK) begin
-                pileup_next = 1'b1;
+                piled_next[active_next] = 1'b1;
             end else begin
                 lost_next = 1'b1;
             end
@@ -165,21 +168,21 @@ module sequencer (
         if (!reset_n) begin
             mode       <= {TRACK, TRACK};
             recover    <= '0;
+            piled      <= '0;
             peak_count <= '0;
             active     <= 1'b0;
             shown      <= 1'b0;
             valid      <= 1'b0;
             lost       <= 1'b0;
-            pileup     <= 1'b0;
         end else begin
             mode       <= mode_next;
             recover    <= recover_next;
+            piled      <= piled_next;
             peak_count <= peak_count_next;
             active     <= active_next;
             shown      <= shown_next;
             valid      <= valid_next;
             lost       <= lost_next;
-            pileup     <= pileup_next;
         end
 
     // OUTPUTS
@@ -187,6 +190,7 @@ module sequencer (
     assign bleed_a   = mode[0][0];
     assign sample_b  = mode[1][1];
     assign bleed_b   = mode[1][0];
+    assign pileup    = piled[shown];
     assign select_b  = shown;
     assign read_cell = shown;
     assign atest_en  = test_mode;

@@ -201,12 +201,28 @@ module sequencer_test;
         cycles(5);
         check("pileup: first event peaks in cell B", mode_b() == PEAK);
         fire();
-        check("pileup: second event on the peak sets pileup", pileup && !lost);
+        check("pileup: second event on the peak is not lost", !lost);
         check("pileup: cell A not taken", mode_a() == TRACK);
         cycles(15);
         check("pileup: cell B holds on the first window", mode_b() == HOLD && valid && read_cell);
+        check("pileup: shown with cell B", pileup);
         read();
         check("pileup: cleared by the read", !pileup && !valid);
+
+        // Pile-up on the second cell while the first is shown stays with the second
+        cycles(25);
+        capture(1'b0, "pileup order: event to cell A");
+        cycles(5);
+        fire();
+        cycles(5);
+        check("pileup order: cell B peaks", mode_b() == PEAK);
+        fire();
+        check("pileup order: not shown with cell A", !pileup && valid && !read_cell);
+        cycles(15);
+        read();
+        check("pileup order: shown with cell B after cell A is read", pileup && valid && read_cell);
+        read();
+        check("pileup order: cleared by the read of cell B", !pileup && !valid);
 
         // A released cell is not available during its tracking time
         cycles(25);
