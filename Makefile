@@ -6,7 +6,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout chain bench crossed noise-breakdown test-mode sequencer-test sequencer-bench flow test layout-png lock clean
+.PHONY: all rtl layout chain bench crossed noise-breakdown test-mode sequencer-test sequencer-bench model-transfer model-rate flow test layout-png lock clean
 
 all: chain
 
@@ -49,6 +49,16 @@ sequencer-bench:
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $(BUILD)/sequencer_bench.vvp model/*.sv rtl/sequencer.sv benches/tester.sv benches/sequencer_bench.sv
 	vvp -n $(BUILD)/sequencer_bench.vvp
+
+# long records on the model, outside CI: the transfer at the three corners' fitted parameters, and
+# Poisson streams through the sequencer
+MODEL_RUN := $(BUILD)/model_corners
+model-transfer: rtl layout
+	signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot -j 3 --out $(MODEL_RUN)
+	tclsh benches/model_records.tcl transfer $(MODEL_RUN)
+
+model-rate:
+	tclsh benches/model_records.tcl rate
 
 # the sequencer through the stock OpenROAD flow, from scratch into build/flow
 flow:

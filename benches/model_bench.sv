@@ -1,11 +1,20 @@
 // Held level of the channel model against charge, with the transfer bench's controls.
 `timescale 1ns / 1ps
 module model_bench;
+`ifdef CHARGE_STEP_FC
+    localparam int count = `CHARGE_COUNT;
+`else
     localparam int count = 6;
+`endif
 
     logic sample_a = 1, sample_b = 1, bleed_a = 1, bleed_b = 1;
     logic select_b = 0, atest_en = 0, csa_reset = 0, csa_fast = 0;
+`ifdef CHARGE_STEP_FC
+    real charges_fc [count];
+    initial foreach (charges_fc[i]) charges_fc[i] = (i + 1) * `CHARGE_STEP_FC;
+`else
     real charges_fc [count] = '{1.0, 2.0, 5.0, 10.0, 20.0, 30.0};
+`endif
     real currents_na [count];
     real outs [count], atests [count], baselines [count];
     logic triggers [count];

@@ -43,6 +43,7 @@ module sequencer_bench;
 
     tester tester (.clk, .rst_n, .valid, .read_cell, .strobe, .read_done(tester_read_done));
 
+`ifndef RECORD
     // REFERENCE CHANNEL
     // A second model instance with ideal controls: track, peak from 0.3 us after the event, hold from 3 us.
     // Its held level sets the expected gain, so a sequencer that holds too early or too late reads wrong.
@@ -57,9 +58,12 @@ module sequencer_bench;
         .bleed_a(reference_bleed), .bleed_b(1'b1), .select_b(1'b0), .atest_en(1'b0), .csa_reset(1'b0),
         .csa_fast(1'b0), .out(reference_out), .atest(reference_atest), .trigger(reference_trigger)
     );
+`endif
 
     real gain_mv_per_fc;
     real baseline;
+    bit  calibrating = 1'b0;    // the readout sets the gain from a lone 20 fC event
+    real last_level_mv;
 
     // FAILURES
     int failures = 0;
@@ -72,11 +76,14 @@ module sequencer_bench;
     // EVENT RECORD
     // state of each event: what has become of it
     localparam int PENDING  = 0;  // not yet captured or flagged
-    localparam int CAPTURED = 1;  // peak started in a slot
+    localparam int CAPTURED = 1;  // peak started in a cell
     localparam int READ     = 2;  // read at its level
-    localparam int PILED    = 3;  // fell on a peak; needs pileup with that slot's readout
+    localparam int PILED    = 3;  // fell on a peak; needs pileup with that cell's readout
     localparam int FLAGGED  = 4;  // lost, and lost was shown at the next readout
     localparam int EXCUSED  = 5;  // before the sequencer takes events, or dropped by a reset
+    localparam int MISSED   = 6;  // neither read nor flagged
+    localparam int WRONG    = 7;  // read, and its level is wrong with no flag
+    localparam int MERGED   = 8;  // came while the trigger was still high, so it gave no edge
 
     real event_time   [MAX_EVENTS];
     real event_charge [MAX_EVENTS];
@@ -84,14 +91,11 @@ module sequencer_bench;
     int  event_count = 0;
     real armed_from = 1.0e18;
 
-    int  read_count = 0;
-    int  piled_count = 0;
-    int  lost_count = 0;
 
     // CELL RECORD
-    // per slot: the event it captured, whether another event fell on its peak, and its capture order
+    // per cell: the event it captured, how many events fell on its peak, and its capture order
     int  cell_event   [2] = '{-1, -1};
-    bit  cell_piled   [2] = '{0, 0};
+    int  cell_piles   [2] = '{0, 0};
     int  cell_order   [2] = '{0, 0};
     real peak_from    [2];
     real hold_from    [2];
@@ -103,56 +107,62 @@ module sequencer_bench;
     endfunction
 
     // SIGNAL SOURCES
-    // A 20 ns current pulse, as the transistor benches give it: 50 nA a femtocoulomb.
-    task automatic deposit(input real charge_fc);
+    int piled_on [MAX_EVENTS];
+
+    task automatic record_event(input real charge_fc);
         if (event_count == MAX_EVENTS) $fatal(1, "event record full");
         event_time[event_count]   = $realtime;
         event_charge[event_count] = charge_fc;
         event_state[event_count]  = $realtime < armed_from ? EXCUSED : PENDING;
+        if (event_state[event_count] == PENDING && trigger) begin
+            fail($sformatf("event %0d (%0.1f fC) came while the trigger was high and merged with the pulse before",
+                           event_count, charge_fc));
+            event_state[event_count] = MERGED;
+        end
         for (int slot = 0; slot < 2; slot++)
             if (in_peak(slot) && event_state[event_count] == PENDING) begin
                 event_state[event_count] = PILED;
-                cell_piled[slot] = 1'b1;
+                piled_on[event_count] = slot;
+                cell_piles[slot]++;
             end
         event_count++;
+    endtask
+
+    // A 20 ns current pulse, as the transistor benches give it: 50 nA a femtocoulomb.
+    task automatic deposit(input real charge_fc);
+        record_event(charge_fc);
         i_in_na = 50.0 * charge_fc;
         #20 i_in_na = 0.0;
     endtask
 
     // The tester's step on inject: -20 mV a femtocoulomb through Cinj.
     task automatic inject(input real charge_fc);
-        if (event_count == MAX_EVENTS) $fatal(1, "event record full");
-        event_time[event_count]   = $realtime;
-        event_charge[event_count] = charge_fc;
-        event_state[event_count]  = $realtime < armed_from ? EXCUSED : PENDING;
-        for (int slot = 0; slot < 2; slot++)
-            if (in_peak(slot) && event_state[event_count] == PENDING) begin
-                event_state[event_count] = PILED;
-                cell_piled[slot] = 1'b1;
-            end
-        event_count++;
+        record_event(charge_fc);
         v_inject = v_inject - 0.020 * charge_fc;
     endtask
 
     // CAPTURES
-    // A slot that enters peak mode takes the latest pending event of the last microsecond.
+    // A cell that enters peak mode takes the first pending event of the last microsecond. An event that
+    // seemed to fall on the other cell's peak, but whose trigger edge came after that cell's hold, is
+    // taken too.
     task automatic capture(input int slot);
         int taken;
         taken = -1;
         for (int index = event_count - 1; index >= 0; index--) begin
             if ($realtime - event_time[index] > CAPTURE_NS) break;
-            if (event_state[index] == PENDING) begin
-                taken = index;
-                break;
-            end
+            if (event_state[index] == PENDING) taken = index;
         end
-        if (taken < 0) begin
+        if (taken < 0 && event_count > 0 && event_state[event_count - 1] == PILED &&
+            piled_on[event_count - 1] != slot && $realtime - event_time[event_count - 1] <= CAPTURE_NS) begin
+            taken = event_count - 1;
+            cell_piles[piled_on[taken]]--;
+        end
+        if (taken < 0)
             fail($sformatf("cell %s entered peak mode with no event", slot ? "B" : "A"));
-        end else begin
+        else
             event_state[taken] = CAPTURED;
-        end
         cell_event[slot] = taken;
-        cell_piled[slot] = 1'b0;
+        cell_piles[slot] = 0;
         cell_order[slot] = ++capture_serial;
         peak_from[slot] = $realtime;
     endtask
@@ -162,21 +172,21 @@ module sequencer_bench;
     always @(negedge sample_a) hold_from[0] = $realtime;
     always @(negedge sample_b) hold_from[1] = $realtime;
 
-    // Level that a cell holds: the largest sum of the CR-RC2 pulses of every event so far, between the
-    // start of its peak mode and its hold. A pulse at time t after its event, against its peak at 2 tau,
-    // is (t / 2 tau)^2 exp(2 - t / tau).
+    // Level that a cell holds for its event: the largest sum of the CR-RC2 pulses of that event and the ones
+    // before it, between the start of its peak mode and its hold. A pulse at time t after its event, against
+    // its peak at 2 tau, is (t / 2 tau)^2 exp(2 - t / tau).
     function automatic real pulse(input real since_ns);
         if (since_ns <= 0.0) return 0.0;
         return (since_ns / (2.0 * SHAPER_TAU_NS)) ** 2 * $exp(2.0 - since_ns / SHAPER_TAU_NS);
     endfunction
 
-    function automatic real expected_level_mv(input real from_ns, input real to_ns);
+    function automatic real expected_level_mv(input int last, input real from_ns, input real to_ns);
         real best;
         best = 0.0;
         for (real at_ns = from_ns; at_ns <= to_ns; at_ns += 10.0) begin
             real sum;
             sum = 0.0;
-            for (int index = event_count - 1; index >= 0; index--) begin
+            for (int index = last; index >= 0; index--) begin
                 if (at_ns - event_time[index] > 20.0 * SHAPER_TAU_NS) break;
                 sum += gain_mv_per_fc * event_charge[index] * pulse(at_ns - event_time[index]);
             end
@@ -186,7 +196,7 @@ module sequencer_bench;
     endfunction
 
     // READOUTS
-    // The tester samples out, the slot and the flags in the middle of its strobe.
+    // The tester samples out, the cell and the flags in the middle of its strobe.
     task automatic readout;
         int  slot;
         int  index;
@@ -194,6 +204,13 @@ module sequencer_bench;
         real expected_mv;
         slot = read_cell;
         level_mv = (out - baseline) * 1000.0;
+        last_level_mv = level_mv;
+        if (calibrating) begin
+            gain_mv_per_fc = level_mv / 20.0;
+            event_state[cell_event[slot]] = EXCUSED;
+            cell_event[slot] = -1;
+            return;
+        end
         if (test_mode && (atest - out > 0.5e-3 || out - atest > 0.5e-3))
             fail($sformatf("atest %0.2f mV from out in test mode", (atest - out) * 1000.0));
         if (test_mode && slot != 0)
@@ -204,11 +221,10 @@ module sequencer_bench;
             if (event_state[index] == PENDING && $realtime - event_time[index] > CAPTURE_NS) begin
                 if (lost) begin
                     event_state[index] = FLAGGED;
-                    lost_count++;
                 end else begin
                     fail($sformatf("event %0d (%0.1f fC at %0.3f us) neither read nor flagged",
                                    index, event_charge[index], event_time[index] / 1000.0));
-                    event_state[index] = FLAGGED;
+                    event_state[index] = MISSED;
                 end
             end
 
@@ -221,22 +237,23 @@ module sequencer_bench;
             if (cell_order[!slot] > read_serial && cell_order[!slot] < cell_order[slot] && cell_event[!slot] >= 0)
                 fail($sformatf("cell %s read before the older cell", slot ? "B" : "A"));
             read_serial = cell_order[slot];
-            expected_mv = expected_level_mv(peak_from[slot], hold_from[slot]);
-            if (cell_piled[slot]) begin
+            expected_mv = expected_level_mv(index, peak_from[slot], hold_from[slot]);
+            if (cell_piles[slot] > 0) begin
                 if (!pileup)
                     fail($sformatf("piled level of cell %s (%0.1f mV) shown without pileup", slot ? "B" : "A",
                                    level_mv));
-                piled_count++;
+                event_state[index] = PILED;
             end else begin
                 if (pileup)
                     fail($sformatf("pileup shown with the clean event of cell %s", slot ? "B" : "A"));
+                event_state[index] = READ;
                 if (level_mv - expected_mv > TOLERANCE_MV + TOLERANCE_SHARE * expected_mv ||
-                    expected_mv - level_mv > TOLERANCE_MV + TOLERANCE_SHARE * expected_mv)
+                    expected_mv - level_mv > TOLERANCE_MV + TOLERANCE_SHARE * expected_mv) begin
                     fail($sformatf("event %0d (%0.1f fC) read %0.1f mV, %0.1f mV expected", index,
                                    event_charge[index], level_mv, expected_mv));
-                read_count++;
+                    event_state[index] = WRONG;
+                end
             end
-            event_state[index] = READ;
             cell_event[slot] = -1;
         end
     endtask
@@ -247,10 +264,38 @@ module sequencer_bench;
     end
 
     // CASE CONTROL
-    // Waits until every held slot is read and the tester is idle.
+    // Waits until every held cell is read and the tester is idle.
+    // A channel that is not back at rest 200 us after the last event fails the case.
     task automatic drain;
-        do #1000; while (valid || strobe || tester_read_done || !(sample_a && bleed_a && sample_b && bleed_b));
+        int waited;
+        waited = 0;
+        #1000;
+        while (valid || strobe || tester_read_done || !(sample_a && bleed_a && sample_b && bleed_b)) begin
+            if (waited == 200) begin
+                fail("the cells are not back to tracking 200 us after the last event");
+                break;
+            end
+            #1000 waited++;
+        end
         #3000;
+    endtask
+
+    // Waits for a rising edge of the signal chosen, at most 100 us.
+    task automatic await_rise(input int which);
+        fork : wait_or_give_up
+            begin
+                case (which)
+                    0: @(posedge valid);
+                    default: @(posedge sample_a or posedge sample_b);
+                endcase
+                disable wait_or_give_up;
+            end
+            begin
+                #100_000;
+                fail(which == 0 ? "valid never rose" : "no cell was released");
+                disable wait_or_give_up;
+            end
+        join
     endtask
 
     task automatic power_up(input bit mode);
@@ -274,11 +319,10 @@ module sequencer_bench;
             if (event_state[index] == PENDING || event_state[index] == CAPTURED) begin
                 if (event_state[index] == PENDING && lost) begin
                     event_state[index] = FLAGGED;
-                    lost_count++;
                 end else begin
                     fail($sformatf("%s: event %0d (%0.1f fC at %0.3f us) neither read nor flagged", name, index,
                                    event_charge[index], event_time[index] / 1000.0));
-                    event_state[index] = FLAGGED;
+                    event_state[index] = MISSED;
                 end
             end
     endtask
@@ -309,7 +353,19 @@ module sequencer_bench;
         end
     endtask
 
+    // SUMMARY
+    task automatic summary;
+        int count [9] = '{0, 0, 0, 0, 0, 0, 0, 0, 0};
+        for (int index = 0; index < event_count; index++) count[event_state[index]]++;
+        $display("# %0.2f ms simulated, %0d events: %0d read, %0d piled and flagged, %0d lost and flagged,",
+                 $realtime / 1.0e6, event_count, count[READ], count[PILED], count[FLAGGED]);
+        $display("# %0d read wrong without a flag, %0d merged into the pulse before, %0d neither read nor flagged,",
+                 count[WRONG], count[MERGED], count[MISSED]);
+        $display("# %0d outside the sequence", count[EXCUSED]);
+    endtask
+
     // SEQUENCE
+`ifndef RECORD
     initial begin
         real reference_base;
         // gain from the reference channel: 20 fC with ideal controls
@@ -355,7 +411,7 @@ module sequencer_bench;
         // an event one clock after a read releases a slot, while the other slot holds
         #300_000 deposit(10.0);
         #3_200 deposit(6.0);
-        @(posedge sample_a or posedge sample_b);
+        await_rise(1);
         #100 deposit(4.0);
         settle_accounts("event after a release");
 
@@ -363,7 +419,7 @@ module sequencer_bench;
         #300_000 deposit(12.0);
         #800 stray_read = 1'b1;
         #400 stray_read = 1'b0;
-        @(posedge valid);
+        await_rise(0);
         @(posedge clk) #10 stray_read = 1'b1;
         #100 stray_read = 1'b0;
         settle_accounts("stray read_done");
@@ -394,13 +450,50 @@ module sequencer_bench;
         #4_000 inject(10.0);
         settle_accounts("test mode");
 
-        $display("# events %0d, read %0d, piled %0d, lost %0d", event_count, read_count, piled_count, lost_count);
+        summary;
         $display("failures = %0d", failures);
         $finish(0);
     end
 
+`else
+    // RECORDS
+    // Poisson arrivals from a fixed seed: +rate_kcps, +charge_fc (0 draws 1 to 30 fC), +events, +seed.
+    real rate_kcps = 5.0;
+    real charge_fc = 4.8;
+    int  events = 200;
+
     initial begin
-        #100ms;
+        if (!$value$plusargs("rate_kcps=%f", rate_kcps) || !$value$plusargs("charge_fc=%f", charge_fc) ||
+            !$value$plusargs("events=%d", events) || !$value$plusargs("seed=%d", random_state))
+            $fatal(1, "usage: +rate_kcps=R +charge_fc=Q +events=N +seed=S");
+        if (charge_fc > 0.0)
+            $display("# %0d events of %0.1f fC at %0.1f kcps, seed %0d", events, charge_fc, rate_kcps, random_state);
+        else
+            $display("# %0d events of 1 to 30 fC at %0.1f kcps, seed %0d", events, rate_kcps, random_state);
+        #60_000;
+        power_up(1'b0);
+        calibrating = 1'b1;
+        deposit(20.0);
+        drain;
+        calibrating = 1'b0;
+        $display("# gain from a lone 20 fC event: %0.3f mV/fC", gain_mv_per_fc);
+        for (int index = 0; index < events; index++) begin
+            deposit(charge_fc > 0.0 ? charge_fc : uniform(1.0, 30.0));
+            #(-1.0e6 / rate_kcps * $ln(uniform(1.0e-4, 1.0)));
+        end
+        settle_accounts("Poisson stream");
+        summary;
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+`endif
+
+    initial begin
+`ifdef RECORD
+        #2s;
+`else
+        #40ms;
+`endif
         fail("time-out");
         $display("failures = %0d", failures);
         $fatal(1, "time-out");

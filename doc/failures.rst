@@ -281,6 +281,38 @@ schematic, and a list of two schematic files is refused. The level shifter is li
 with no layout. A hold bench that included the output buffer's file pulled in the schematic level shifter
 and was then judged on the schematic, so the bench writes the buffer's follower devices out itself.
 
+Pileup shown with the wrong cell
+--------------------------------
+
+The first sequencer kept one pileup flag for the channel and cleared it at every read. The sequencer bench
+around the channel model (``make sequencer-bench``, a scratch run before the bench was committed) found the
+case in which that misleads: cell A holds an event, cell B takes the next one, and a third event falls on
+cell B's peak while the tester reads cell A. The flag then came with cell A's clean level and was cleared by
+that read, so cell B's piled level (207.1 mV) was read with no flag. Each cell now keeps its own pileup bit,
+set when an event falls on its peak and cleared when it is released, and the pileup pin shows the bit of the
+cell on the mux. lost stays one flag for the events since the previous read. The directed Icarus test has a
+case for this order, and the same bench run has no failure since.
+
+Start-up with the logic in the loop
+-----------------------------------
+
+The first startup deck with the sequencer's gates in the loop (a 50 ns step limit to 1.5 ms, with the CSA of
+that time) had not finished after 30 minutes and was stopped, and the startup bench then drove csa_reset,
+csa_fast and the cells from sources with the sequencer's windows. The same hookup with the present CSA and a
+100 ns step limit runs the 1.46 ms start-up and its 310 us settled reference in 3.2 minutes at typical, so
+the startup bench now runs the logic: 53.9, 56.3 and 71.3 us at typical, slow_cold and fast_hot, with the
+15 fC event after start-up within 0.007 % of its settled reading (``signoff sim`` of the startup bench,
+scratch runs on commit 726c998). Which of the two changes made the difference was not run.
+
+Model without the hold cell's overshoot
+---------------------------------------
+
+The first model of the hold cell followed its input's peak exactly, and the model bench gave 1.74 % of
+agreement at typical against the 2 % limit. The extracted cell overshoots its input's peak by 2.7 mV on
+250 mV in peak mode. The model's hold cell now scales its rise in peak mode by a fitted gain (1.0156 at
+typical), and the agreement is 0.64 % at typical, 0.15 % at slow_cold and 1.13 % at fast_hot (the model
+bench run at each corner once, outside CI).
+
 Open failures
 -------------
 

@@ -118,6 +118,58 @@ centre line. `make layout` writes build/layout/peak_detector.gds (457.6 by 80.1 
 
 ![peak detector layout](doc/peak_detector_layout.png)
 
+## Model
+
+model/ holds a real-number SystemVerilog model of the channel, one module a block with the ports of the
+analog cell (the detector current in nA and the inject pin's voltage in place of the analog inputs). It runs
+on its own 5 ns step in Icarus.
+
+| block | equations | fitted at typical |
+|---|---|---|
+| csa_model | each charge Q steps the excursion by Q/Cf; the Krummenacher return is dx/dt = -S tanh(x / (S tau)), so small steps decay with tau and large ones at the constant slew S = Is/Cf; a ceiling; csa_reset clamps, csa_fast speeds the return 100 times | 9.80 mV/fC, tau 88.9 us, S 0.72 mV/us (Is near 72 pA), ceiling 1.60 V above the baseline |
+| shaper_model | CR, then RC with gain g, then RC, one time constant; output about vbl | g 7.65, 495.5 ns |
+| trigger_model | inverting CR-RC of gain k on the CSA output, comparator against vth with a release level and a delay | k 6.0, 100.6 ns, delay 39 ns |
+| hold_cell_model | track (first-order lag, falling at the 1 V/us bleed), peak (rise only, with a peak-mode gain), hold (pedestal at the falling edge of sample, then droop) | lag 46 ns, gain 1.0156, offset -2.3 mV |
+| output_buffer_model | out = a held + b; atest = out while atest_en | a 0.9955, b 0.696 V |
+
+The model bench (benches/model.tcl, the bench `model`) makes its own block simulations at the corner being
+judged, with the extracted peak detector: the channel's front end with 3, 30 and 150 fC for the CSA,
+shaper and trigger, and the peak detector with the output buffer driven through 1 kohm by a ramp and a
+shaped pulse. It fits the parameters from them, runs the model, simulates the transistor channel for
+20 fC with the transfer bench's controls, and prints agreement_pct and the model's own gain. No parameter
+comes from the 20 fC channel run. The model's trigger release level holds the comparator's slower release
+as well as its hysteresis, so the hysteresis row and bench, not the model, judge the comparator. The
+model's defaults are the typical fit, and the sequencer bench uses them.
+
+## Sequencer
+
+rtl/sequencer.sv runs on vddd at 10 MHz. After rst_n rises it holds csa_reset for 10 us and csa_fast for
+50 us, and takes events from 250 us. A trigger edge puts the active cell into peak mode, and 20 cycles later
+it holds, valid rises and the other cell becomes active. The mux shows the oldest held cell, and a read_done
+of two cycles or more returns it to tracking for 20 cycles. pileup shows whether an event fell on the peak
+of the cell on the mux, and lost whether an event found no cell since the previous read. With test_mode set
+only cell A is used and atest follows out.
+
+- tests/sequencer_test.sv is the directed Icarus test of the logic alone, with the reset test that fails on
+  any unknown output (`make sequencer-test`).
+- benches/sequencer_bench.sv is the self-checking bench around the channel model (`make sequencer-bench`):
+  the design-review sequences, test mode, a reset during a peak and during a hold, stray read_done pulses,
+  and three seeded random streams. A second model instance with ideal controls gives the expected gain.
+  Each event must be read in order at the level that the sum of the CR-RC2 pulses gives, within 3 mV plus
+  2 %, or be flagged pileup or lost, and no readout may come from a cell that holds no event or carry the
+  wrong flag. It prints failures.
+- flow/ takes the sequencer through the kit's stock OpenROAD flow (`make flow`, or the bench `flow`): slow
+  and fast corners, a 5 % derate in the SDC, and the clock-tree and track settings that the kit needs. The
+  flow's outputs stay in build/flow.
+
+## Test mode
+
+With test_mode set, a tester steps the inject pin down by 20 mV for each femtocoulomb, and the step reaches
+the input through the on-chip 50 fF Cinj. The bench benches/test_mode.spice runs the whole channel on
+transistors with the sequencer in the loop, with steps of 2, 15 and 30 fC 20 us apart, and
+benches/test_mode.py derives the gain and linearity from the three readouts at out and checks that atest
+follows out and that only cell A is read. `make test-mode CORNER=typical` runs it and prints both.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine, which runs every bench at the
@@ -135,8 +187,9 @@ make test     # the own tests, then signoff run on each configuration in signoff
 `make` prints the chain's four readouts as readout_1_mv to readout_4_mv. `make bench BENCH=noise
 CORNER=slow_cold` runs one bench at one corner. The benches are plain ngspice decks in benches/, around the
 fixture in benches/fixture.spice (supplies, references, the detector model, the trim pins and the pad
-loads). Outside CI, `make crossed` runs each block's shortest bench at the crossed corners, and `make
-noise-breakdown CORNER=typical` prints the per-device noise table.
+loads). Outside CI, `make crossed` runs each block's shortest bench at the crossed corners, `make
+noise-breakdown CORNER=typical` prints the per-device noise table, and `make model-transfer` and `make
+model-rate` make the long records on the model that doc/model_records.rst keeps.
 
 The benches with the sequencer in the loop run its synthesised gates on XSPICE's event-driven primitives,
 and `make rtl` writes that netlist with Yosys from the same RTL. Co-simulating the RTL in Icarus through
