@@ -19,6 +19,10 @@ vatest_en atest_en 0 0
 vcsa_reset csa_reset 0 0
 vcsa_fast csa_fast 0 0
 
+* The comparator rests low. Its hysteresis loop can hold the operating-point search in the other state, so
+* the search starts from the idle comparator.
+.nodeset v(xbench.xdut.xtrigger.hit)=0
+
 .control
 save trigger vddd xbench.xdut.xtrigger.fast
 tran 2n 12u

@@ -72,7 +72,9 @@ First review
      - serious
      - Edge history from the synchronised level; read_done ignored while valid is low, two-flop synchroniser,
        two cycles long.
-     - Icarus test ``tests/sequencer_test.sv`` with these cases: 95 passed, 0 failed.
+     - Icarus test ``tests/sequencer_test.sv`` with these cases: 103 passed, 0 failed
+       (``make sequencer-test`` on commit 618cee8). The sequencer bench around the channel model repeats
+       both read_done cases with the model's levels: 0 failures (``make sequencer-bench``, same commit).
    * - M1
      - The threshold moves with the offset of the fast stage too.
      - minor
