@@ -6,7 +6,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout chain bench crossed noise-breakdown sequencer-test test layout-png lock clean
+.PHONY: all rtl layout chain bench crossed noise-breakdown sequencer-test test layout-png datasheet lock clean
 
 all: chain
 
@@ -53,6 +53,24 @@ $(BUILD)/layout/peak_detector.gds: layout/peak_detector.tcl
 # the layout plot for the documents
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/peak_detector.gds doc/peak_detector_layout.png
+
+# datasheet and README tables and plots from a sign-off run
+# make datasheet RUN=build/signoff/ginger_peak RUN_NAME="commit abc1234"
+RUN ?= $(BUILD)/signoff/ginger_peak
+BLOCK_RUN ?= $(BUILD)/signoff/peak_detector
+NOISE_RUN ?= $(BUILD)/signoff/ginger_peak.sim.noise_breakdown
+RUN_NAME ?=
+VENV := $(BUILD)/venv
+
+# matplotlib is not on the machine, so it goes into a virtual environment of its own
+$(VENV)/matplotlib.stamp:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install matplotlib
+	touch $@
+
+datasheet: $(VENV)/matplotlib.stamp
+	@test -n "$(RUN_NAME)" || { echo "make datasheet needs RUN_NAME, the run's name or commit" >&2; exit 1; }
+	$(VENV)/bin/python doc/datasheet/generate.py $(RUN) --block-run $(BLOCK_RUN) --noise-run $(NOISE_RUN) --run-name "$(RUN_NAME)"
 
 # while developing only: CI compares the lock through signoff run
 lock:

@@ -34,6 +34,8 @@ echo "corner_temp_c = $&corner_temp"
 * reset reloads the corner's own temperature, so it is set again after every reset
 set best_code = 1
 set best_error = 1
+set wr_singlescale
+set wr_vecnames
 foreach step 0 1 2 3
   alterparam code=$step
   reset
@@ -41,6 +43,7 @@ foreach step 0 1 2 3
   tran 2n 4u
   meas tran peak_at max_at v(xbench.xdut.shaped) from=1u to=4u
   meas tran run_temp find v(temperature) at=0.5u
+  wrdata shaped_code_{$step}.txt v(xbench.xdut.shaped)
   let time_us = (peak_at - 1.01e-6) * 1e6
   let miss = abs(time_us - 1)
   echo "code_{$step}_27c_us = $&time_us"

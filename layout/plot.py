@@ -23,4 +23,4 @@ while not layer.at_end():
     properties_node.visible = properties_node.source_name in shown or properties_node.name.split(".")[0] in shown
     layer.next()
 
-view.save_image(png, 1200, 260)
+view.save_image(png, 800, 174)

@@ -22,6 +22,7 @@ proc step {name command} {
 foreach test [lsort [glob -directory tests *_test.tcl]] {
     step [file rootname [file tail $test]] [list tclsh $test]
 }
+step datasheet_test [list python3 tests/datasheet_test.py]
 step sequencer_test [list make --no-print-directory sequencer-test]
 
 # SIGN-OFF

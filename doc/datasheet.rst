@@ -1,0 +1,209 @@
+ginger-peak datasheet
+=====================
+
+ginger-peak is a one-channel readout for a CdZnTe pixel of a photon-counting SPECT chip, built on IHP
+SG13G2 with sg13_hv devices. It takes electron charge from 1 to 30 fC from the pixel anode and holds the
+peak of the shaped pulse at 20 mV/fC. Two DC-coupled peak-detect-and-hold cells are used in turn, so while
+one cell holds a peak for readout the other tracks the baseline, and an event that arrives during readout
+is captured by the second cell.
+
+The channel is two cells. The analog cell ginger_peak contains the charge-sensitive amplifier (CSA) with
+Krummenacher leakage compensation, a CR-RC2 shaper with 1 us peaking and a 2-bit trim, the two-cell peak
+detector, a PMOS source-follower output buffer and a continuous-time trigger comparator. The sequencer
+(rtl/sequencer.sv, 10 MHz, on vddd) steers events to the hold cells, picks the cell that is read and
+resets the CSA at power-up.
+
+Block diagram
+-------------
+
+::
+
+    inject --Cinj--+
+                   |
+    detector ----> CSA ------> shaper (CR-RC, RC) ------> peak detector ------> output buffer --> out
+                   (Cf, Krummenacher,                     (cell A, cell B,   |                  +--> atest
+                    reset, fast mode)                      buffered mux)     |
+                   |                                          ^             |
+                   +--> trigger comparator (fast CR-RC) --> sequencer (vddd)
+
+Pins
+----
+
+The channel's pins, the analog cell and the sequencer together:
+
+=========================  ====  =======  =========================================================
+pin                        dir   domain   use
+=========================  ====  =======  =========================================================
+in                         in    analog   pixel anode, electrons flow in and leakage flows out
+inject                     in    analog   tester step into Cinj (50 fF), 20 mV of step for each fC
+ibias                      in    analog   10 uA master bias current from the chip reference
+vbl                        in    analog   shaper and hold baseline, 0.70 V
+vth                        in    analog   trigger threshold, 11 mV under vbl for 0.5 fC
+out                        out   analog   held level through the source follower
+atest                      out   analog   the same level on the test pad while test_mode is set
+clk                        in    vddd     sequencer clock, 10 MHz
+rst_n                      in    vddd     reset, active low
+read_done                  in    vddd     readout of the shown cell finished, two clock cycles or more
+test_mode                  in    vddd     static test mode
+ptrim0, ptrim1             in    vddd     static peaking-time trim, set once at test
+valid                      out   vddd     a held level is shown at out
+cell                       out   vddd     the cell shown at out (high for cell B)
+lost                       out   vddd     an event found both cells holding and was not captured
+pileup                     out   vddd     an event arrived while the active cell was in peak mode
+vdda                       in    supply   analog supply, 2.7 to 3.6 V
+vddd                       in    supply   logic supply, 1.08 to 1.32 V
+vss                        in    supply   common ground
+=========================  ====  =======  =========================================================
+
+Inside the channel the two cells meet on vddd signals: trigger from the analog cell, and sample_a,
+sample_b, bleed_a, bleed_b, select_b, atest_en, csa_reset and csa_fast from the sequencer. Level shifters
+inside the analog cell take the controls up to vdda.
+
+Operating conditions
+--------------------
+
+=======================  ========  ========  ========  =====
+quantity                 min       typ       max       unit
+=======================  ========  ========  ========  =====
+vdda                     2.7       3.3       3.6       V
+vddd                     1.08      1.2       1.32      V
+temperature              -20       27        85        C
+input charge             1                   30        fC
+detector capacitance               2                   pF
+detector leakage         0.01      1         5         nA
+ibias                              10                  uA
+vbl                                0.70                V
+clk                                10                  MHz
+=======================  ========  ========  ========  =====
+
+The three sign-off corners are typical (tt, 3.3 V, 27 C, vddd 1.2 V), slow_cold (ss, 2.7 V, -20 C,
+resistors, capacitors and bipolars wcs, vddd 1.08 V) and fast_hot (ff, 3.6 V, 85 C, bcs, vddd 1.32 V).
+Unless a row says otherwise, the detector is the bench model with 2 pF and 1 nA of leakage.
+
+Operation
+---------
+
+While rst_n is low, and for 50 us after it rises, the sequencer holds the CSA in reset and fast-settle
+mode. Both hold cells then track the shaper output and cell A is the active cell.
+
+A normal event runs as follows:
+
+- The trigger comparator fires on the fast stage, and the sequencer puts the active cell into peak mode,
+  where its charging device can only raise the hold node.
+- Twenty clock cycles (2.0 us) after the trigger the cell goes to hold, valid is asserted, and the other
+  cell becomes active while it still tracks.
+- out shows the oldest held cell, and cell tells which one it is.
+- The reader samples out and then pulses read_done for at least two clock cycles. That cell returns to
+  tracking, and out shows the next held cell if there is one.
+
+An event that arrives while the active cell is in peak mode sets pileup. An event that finds both cells
+holding is not captured and sets lost. read_done is ignored while valid is low.
+
+The peaking-time trim (ptrim1, ptrim0) is chosen once at test at 27 C for each die and then left alone.
+Code 1 centres the typical corner. The shaping bench picks, at each corner, the code that brings the
+peaking time nearest 1 us at 27 C and then measures it at the corner's own temperature.
+
+Test mode
+---------
+
+With test_mode set, the sequencer uses only cell A, atest_en is asserted and atest follows out. A voltage
+step on inject then puts charge through the on-chip 50 fF Cinj in place of the detector, 1 fC for each
+20 mV of step. The make target that derives gain and linearity from three injected amplitudes is not built
+yet and stands on the pending list.
+
+Electrical characteristics
+--------------------------
+
+.. generated run: written by doc/datasheet/generate.py from a sign-off run, do not edit
+
+.. end of generated run
+
+The table below is written by doc/datasheet/generate.py from the run's spec/values.csv. min and max are
+taken over every corner and sample that the row asks for, and typ is the figure at the typical corner (for
+rows with mismatch samples, the mean of the samples). The source column tells which netlists made the
+figure:
+
+- schematic means that at least one block of the bench was simulated from its SPICE schematic. Every
+  channel bench that contains the peak detector simulates its extracted netlist, with the other blocks as
+  schematics.
+- extracted means that every block of the bench was simulated from its extracted layout. This is the case
+  for the peak detector's own droop row.
+- RTL means a logic simulation of rtl/sequencer.sv in Icarus.
+- model means the real-number model of the channel.
+
+ENC is an estimate from ``.noise`` at the shaper output, because ngspice has no periodic noise analysis and
+its devices are silent in transient. Stretch rows gate nothing and are printed as met or unmet all the
+same.
+
+.. generated characteristics: written by doc/datasheet/generate.py from a sign-off run, do not edit
+
+.. end of generated characteristics
+
+Rows that the run did not measure stand on the pending list with these reasons:
+
+.. generated pending: written by doc/datasheet/generate.py from a sign-off run, do not edit
+
+.. end of generated pending
+
+Note that the enc_stretch row is unmet. The detector's own shot noise and a compensation device at 2qI
+already give 123 e- at typical against 150 e-, and the noise breakdown below shows where the rest comes
+from.
+
+Typical curves
+--------------
+
+Every plot below carries the name of the run that made it in its lower right corner.
+
+Transfer
+~~~~~~~~
+
+The transfer bench drives the detector model with charges from 1 to 30 fC and reads the held level at
+out. The lower panel is each corner's deviation from its own least-squares line.
+
+.. image:: datasheet_transfer.png
+   :alt: held level against charge and residuals from the fitted line at three corners
+
+Shaped pulse
+~~~~~~~~~~~~
+
+The shaper output for 15 fC with trim code 1, at 27 C and each corner's process, supply and passives,
+which is the condition under which the trim is chosen.
+
+.. image:: datasheet_shaping.png
+   :alt: shaper output for 15 fC at three corners
+
+Noise breakdown
+~~~~~~~~~~~~~~~
+
+Each device's part of the ENC at typical, from the noise_breakdown bench (``make noise-breakdown
+CORNER=typical``), referred to the input through the shaper's peak response to 1 fC. Only devices with 5 e-
+or more are printed by the bench, and the fourteen largest are shown.
+
+.. image:: datasheet_noise.png
+   :alt: ENC by device at the typical corner
+
+Chain
+~~~~~
+
+The chain bench at typical, with the synthesised sequencer in the loop and a slow tester that pulses
+read_done. It sends 2 fC, 30 fC, 15 fC five microseconds after the 30 fC event, and 10 fC. The 15 fC event
+arrives 5 us after the 30 fC event. The hold nodes sit inside the cells, and out is the
+buffered level of the cell shown, so it sits above them by the follower's gate-source voltage.
+
+.. image:: datasheet_chain.png
+   :alt: hold nodes of both cells, out, and the flags valid, cell, lost and pileup
+
+.. generated details: written by doc/datasheet/generate.py from a sign-off run, do not edit
+
+.. end of generated details
+
+Layout
+------
+
+The peak detector is drawn by layout/peak_detector.tcl in Magic from the kit's device generators: cell B,
+and cell A as its mirror image about the centre line, each 2 pF hold capacitor outboard of its cell, and
+the level shifters and read mux on the centre line. ``make layout-png`` draws the plot below from the GDS
+that ``make layout`` builds (457.6 by 80.1 um).
+
+.. image:: peak_detector_layout.png
+   :alt: layout of the peak detector

@@ -50,59 +50,25 @@ events to the cells in turn, shows the oldest held cell, and sets pileup and los
 
 ## Results
 
-All figures come from `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml` on
-commit 3a7e219 (2026-12-20), run outside CI on 7 cores. The channel's run met every transistor row. CI's
-`.ci/run` on a clean clone of commit e9dcb9e printed the same figures (spec/values.csv equal line for line), ended SIGNOFF OPEN for the channel and SIGNOFF PASS for
-the peak detector, and took 19 minutes on 8 cores, 120 core-minutes in all. Between the two commits the
-circuits and benches did not change, and the layout script was refactored to draw the same geometry
-(KLayout's LayoutDiff found the two GDS files equal). The
-droop, cell match and channel rows simulate the extracted peak detector with the other blocks as schematics,
-which signoff's table labels "schematic" because most blocks are. The stability bench breaks loops in copies
-of the schematic subcircuits, so hold_stability is on the schematic hold cell. Rows marked pending stand in
-signoff/pending with their reasons.
+The table is written by doc/datasheet/generate.py (`make datasheet`) from the spec/values.csv of one
+`signoff run` on each configuration, and doc/datasheet.rst carries the same table with the plots. min and
+max are taken over the corners and samples that each row asks for. The source column tells whether a
+figure comes from the schematic, the extracted layout, the RTL or the model. In the channel's run the
+droop, cell match and channel rows simulate the extracted peak detector with the other blocks as
+schematics, which signoff labels "schematic" because most blocks are. The stability bench breaks loops in
+copies of the schematic subcircuits, so hold_stability is on the schematic hold cell. Rows marked pending
+stand in signoff/pending with their reasons.
 
-| row | limit | typical | worst over the corners | status |
-|---|---|---|---|---|
-| function_typical (events read) | at least 4 | 4 | | met |
-| function_corners | at least 4 | 4 | 4 at every corner | met |
-| gain_typical | 19 to 21 mV/fC | 20.28 | | met |
-| gain_corners | 17 to 23 mV/fC | 20.28 | 18.51 (slow_cold), 22.47 (fast_hot) | met |
-| nonlinearity | at most 1 % | 0.132 | 0.193 (fast_hot) | met |
-| peaking_time | 0.8 to 1.2 us | 0.993 | 0.886 (fast_hot), 1.135 (slow_cold) | met |
-| enc | at most 250 e- | 170.8 | 175.0 (slow_cold) | met |
-| enc_stretch | at most 150 e- | 170.8 | 175.0 (slow_cold) | stretch, missed |
-| droop (85 C, extracted block) | at most 2 mV | 0.048 | 0.104 (slow_cold) | met |
-| pileup | at most 2 % | 0.263 | 0.300 (fast_hot) | met |
-| cell_match (16 seeds, extracted block) | at most 8 mV | 2.90 worst seed | | met |
-| power | at most 2.5 mW | 2.353 | | met |
-| baseline_shift | at most 5 mV | 0 | 0 | stretch, met |
-| csa_stability | at least 45 deg | 62.3 | 59.8 (slow_cold) | met |
-| shaper_stability | at least 45 deg | 53.6 | 51.6 (fast_hot) | met |
-| hold_stability | at least 45 deg | 71.1 | 70.3 (fast_hot) | met |
-| leakage_loop_stability | at least 45 deg | 78.1 | 69.6 (fast_hot) | met |
-| startup | at most 1000 us | 53.9 | 71.4 (fast_hot) | met |
-| model_agreement | at most 2 % | | | pending, no model yet |
-| sequencer_bench | 0 failures | | | pending, no model yet |
-| sequencer_reset | 0 unknown outputs | 0 | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | pending, no flow yet |
-| droop, peak_detector alone (extracted) | at most 2 mV | 0.058 | 0.060 (slow_cold) | met, with DRC and LVS |
-| trigger_one_fc (own, 16 seeds) | 0 faults | 0 in every seed | | met |
-| trigger_one_edge (own) | exactly 1 | 1 | 1 at every corner | met |
-| trigger_release (own) | at most 0.9 us | 0.574 | 0.693 (slow_cold) | met |
-| trigger_hysteresis (own) | at most 2 mV | 1.66 | 1.76 (fast_hot) | met |
-| trigger_stability (own) | at least 45 deg | 72.8 | 72.3 (slow_cold) | met |
-| piled_event (own) | at most 2 % | 0.44 | 0.54 (slow_cold) | met |
-| csa_headroom (own) | at least 150 mV | 171.4 | 152.0 (slow_cold) | met |
-| second_event_pileup (own) | at least 1 | 1 | | met |
-| second_event_other_cell (own) | 3 readouts | 3 | | met |
-| release_lost (own) | at least 1 | 1 | | met |
-| release_no_stale (own) | 2 readouts | 2 | | met |
+<!-- generated results: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
 
-In that run the chain bench read 42.1, 610.1, 304.3 and 201.9 mV above the baseline for 2, 30, 15 and 10 fC
-at typical, 39.1, 557.2, 279.7 and 184.7 mV at slow_cold, and 45.1, 675.2, 336.7 and 224.0 mV at fast_hot.
+<!-- end of generated results -->
+
+<!-- generated details: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
+
+<!-- end of generated details -->
+
 Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
-passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The shaping bench chose trim code 1 at typical,
-0 at slow_cold and 3 at fast_hot. The noise figure is an estimate from .noise at the shaper output, broken
+passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from .noise at the shaper output, broken
 down by device in doc/noise.rst. The crossings of process, supply, temperature and passives that the locked
 corners leave out were run once outside CI (`make crossed`), and doc/crossed_corners.rst records them.
 
