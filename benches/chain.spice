@@ -17,7 +17,8 @@ vreset rst_n 0 pwl(0 0 2u 0 2.001u {vddd})
 .include $ROOT/benches/sequencer_hookup.spice
 
 .control
-save out strobe valid cell lost pileup xbench.xdut.xpeak.xcella.hold xbench.xdut.xpeak.xcellb.hold v.xbench.xdetector.vsense#branch
+* The hold nodes carry the extracted peak detector's flat names, so the deck needs its layout
+save out strobe valid cell lost pileup xbench.xdut.xpeak.xcella_hold xbench.xdut.xpeak.xcellb_hold v.xbench.xdetector.vsense#branch
 tran 20n 296u
 meas tran leakage find i(v.xbench.xdetector.vsense) at=1u
 let leakage_na = leakage * 1e9
@@ -29,7 +30,7 @@ end
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata chain.dat v(out) v(strobe) v(xbench.xdut.xpeak.xcella.hold) v(xbench.xdut.xpeak.xcellb.hold) v(valid) v(cell) v(lost) v(pileup)
+wrdata chain.dat v(out) v(strobe) v(xbench.xdut.xpeak.xcella_hold) v(xbench.xdut.xpeak.xcellb_hold) v(valid) v(cell) v(lost) v(pileup)
 meas tran lost_flag max v(lost)
 meas tran pileup_flag max v(pileup)
 .endc

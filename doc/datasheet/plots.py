@@ -154,7 +154,7 @@ def noise(noise_run, run_name, out):
 
 
 def chain(run, run_name, out):
-    hold_a, hold_b = "v(xbench.xdut.xpeak.xcella.hold)", "v(xbench.xdut.xpeak.xcellb.hold)"
+    hold_a, hold_b = "v(xbench.xdut.xpeak.xcella_hold)", "v(xbench.xdut.xpeak.xcellb_hold)"
     flags = ["v(valid)", "v(cell)", "v(lost)", "v(pileup)"]
     columns = read_columns(corner_folder(run, "chain", "typical") / "chain.dat", ["time", "v(out)", hold_a, hold_b, *flags])
     shown = [index for index, t in enumerate(columns["time"]) if t >= 255e-6]
