@@ -187,7 +187,8 @@ Chain
 
 The chain bench at typical, with the synthesised sequencer in the loop and a slow tester that pulses
 read_done. It sends 2 fC, 30 fC, 15 fC five microseconds after the 30 fC event, and 10 fC. The 15 fC event
-arrives 5 us after the 30 fC event. The hold nodes sit inside the cells, and out is the
+arrives 5 us after the 30 fC event. In this sequence every event finds a tracking cell, so lost and pileup
+stay low. The hold nodes sit inside the cells, and out is the
 buffered level of the cell shown, so it sits above them by the follower's gate-source voltage.
 
 .. image:: datasheet_chain.png

@@ -104,6 +104,12 @@ fixture in benches/fixture.spice (supplies, references, the detector model, the 
 loads). Outside CI, `make crossed` runs each block's shortest bench at the crossed corners, and `make
 noise-breakdown CORNER=typical` prints the per-device noise table.
 
+`make datasheet RUN=build/signoff/ginger_peak RUN_NAME="..."` writes the results table above, the tables of
+doc/datasheet.rst and its plots from a finished `signoff run` on each configuration (BLOCK_RUN defaults to
+build/signoff/peak_detector) and from `make noise-breakdown CORNER=typical`. It installs matplotlib into a
+virtual environment under build/ on first use, and stops with a message when a figure, corner or waveform
+is missing from the run.
+
 The benches with the sequencer in the loop run its synthesised gates on XSPICE's event-driven primitives,
 and `make rtl` writes that netlist with Yosys from the same RTL. Co-simulating the RTL in Icarus through
 ngspice's d_cosim was tried first: it forced a timepoint at every clock edge, ran at about 25 s for each
