@@ -117,7 +117,7 @@ def transfer(run, run_name, out):
     residuals.set_ylabel("from fitted line (mV)")
     residuals.set_xlabel("charge (fC)")
     residuals.grid(alpha=0.3)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, out / "datasheet_transfer.png", run_name)
 
 
@@ -135,7 +135,7 @@ def shaping(run, run_name, out):
     axes.set_title("Shaped pulse for 15 fC, trim code 1 at 27 C")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, out / "datasheet_shaping.png", run_name)
 
 
@@ -149,7 +149,7 @@ def noise(noise_run, run_name, out):
     axes.set_title(f"Noise by device at typical, total {total:.1f} e-")
     axes.tick_params(axis="y", labelsize=8)
     axes.grid(axis="x", alpha=0.3)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, out / "datasheet_noise.png", run_name)
 
 
@@ -178,7 +178,7 @@ def chain(run, run_name, out):
     logic.set_yticklabels([name[2:-1] for name in flags])
     logic.set_xlabel("time (us)")
     logic.grid(axis="x", alpha=0.3)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, out / "datasheet_chain.png", run_name)
 
 

@@ -302,5 +302,5 @@ def details(run, run_name):
         levels = [printed(spec / "chain" / corner / "post.log", f"readout_{index}_mv") for index in range(1, 5)]
         readouts.append(", ".join(f"{level:.1f}" for level in levels[:-1]) + f" and {levels[-1]:.1f} mV at {corner}")
     codes = [f"{printed(spec / 'shaping' / corner / 'run.log', 'chosen_code'):.0f} at {corner}" for corner in CORNERS]
-    return (f"In run {run_name} the chain bench read {'; '.join(readouts)} above the baseline, for 2, 30, 15 "
-            f"and 10 fC. The shaping bench chose trim code {', '.join(codes[:-1])} and {codes[-1]}.")
+    return (f"For 2, 30, 15 and 10 fC the chain bench read {'; '.join(readouts)} above the baseline. The shaping "
+            f"bench chose trim code {', '.join(codes[:-1])} and {codes[-1]}. Both come from run {run_name}.")
