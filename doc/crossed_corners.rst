@@ -72,5 +72,10 @@ trim has no step left below it there, and slow_hot keeps 2.3% of room under 1.2 
 Seed 3 at typical_wcs still has no operating point in the trigger bench. With the hysteresis device xh2
 removed the same deck converges, rests 8.8 mV from the threshold and fires on 1 fC with no fault, so the
 comparator is not bistable at rest there. The operating-point search is caught in the comparator's
-positive-feedback loop, the mechanism that seeds 13 and 14 of the first cut showed with vth at 0.67 V. It
-stands in signoff/pending.
+positive-feedback loop, the mechanism that seeds 13 and 14 of the first cut showed with vth at 0.67 V.
+
+The trigger bench now starts its operating-point search from the idle comparator (a nodeset of its decision
+node at 0 V). Rerun at typical_wcs alone with all 16 seeds (``signoff sim benches/crossed_corners.toml
+trigger --corner typical_wcs`` on commit 0c2a1a7), every seed converged and none had a fault: 1 fC fired
+the comparator with 19.2 to 24.2 mV at the fast stage, and 30 fC gave one edge, high for 0.660 to
+0.726 us. The other three crossings were not run again.

@@ -313,11 +313,12 @@ agreement at typical against the 2 % limit. The extracted cell overshoots its in
 typical), and the agreement is 0.64 % at typical, 0.15 % at slow_cold and 1.13 % at fast_hot (the model
 bench run at each corner once, outside CI).
 
-Open failures
--------------
+Operating point caught in the comparator's hysteresis
+-----------------------------------------------------
 
-- At the crossing tt, 3.3 V, 27 C with passives wcs (``make crossed`` on commit 3a7e219), mismatch seed 3
-  of the trigger bench has no operating point. The same deck with the hysteresis device xh2 removed
-  converges, rests 8.8 mV from the threshold and fires on 1 fC, so the comparator is not bistable there and
-  the operating-point search is caught in its positive-feedback loop. The hysteresis will need a form whose
-  loop the operating-point search can step through. This stands in signoff/pending.
+At the crossing tt, 3.3 V, 27 C with passives wcs (``make crossed`` on commit 3a7e219), mismatch seed 3
+of the trigger bench had no operating point. The same deck with the hysteresis device xh2 removed converged,
+rested 8.8 mV from the threshold and fired on 1 fC, so the comparator was not bistable there and the
+operating-point search was caught in its positive-feedback loop. The trigger bench now starts the search
+from the idle comparator with a nodeset of its decision node at 0 V, and all 16 seeds at that crossing
+converge with no fault (see the crossed-corner record).
