@@ -39,10 +39,11 @@ test-mode: rtl layout
 	signoff sim $(CONFIG) test_mode --corner $(CORNER) --out $(BUILD)/test_mode
 	@cat $(BUILD)/test_mode/spec/test_mode/$(CORNER)/post.log
 
+# SEQUENCER_TEST_FLAGS=+figures prints the counts and leaves the exit status at 0, for the bench sequencer
 sequencer-test:
 	mkdir -p $(BUILD)
 	$(IVERILOG) -o $(BUILD)/sequencer_test.vvp rtl/sequencer.sv tests/sequencer_test.sv
-	vvp -n $(BUILD)/sequencer_test.vvp
+	vvp -n $(BUILD)/sequencer_test.vvp $(SEQUENCER_TEST_FLAGS)
 
 # the sequencer and its tester around the channel model: directed cases and seeded random streams
 sequencer-bench:

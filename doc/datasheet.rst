@@ -48,8 +48,8 @@ test_mode                  in    vddd     static test mode
 ptrim0, ptrim1             in    vddd     static peaking-time trim, set once at test
 valid                      out   vddd     a held level is shown at out
 cell                       out   vddd     the cell shown at out (high for cell B)
-lost                       out   vddd     an event found both cells holding and was not captured
-pileup                     out   vddd     an event arrived while the active cell was in peak mode
+lost                       out   vddd     since the last read, an event found no cell to take it
+pileup                     out   vddd     an event fell on the peak of the cell shown at out
 vdda                       in    supply   analog supply, 2.7 to 3.6 V
 vddd                       in    supply   logic supply, 1.08 to 1.32 V
 vss                        in    supply   common ground
@@ -96,8 +96,16 @@ A normal event runs as follows:
 - The reader samples out and then pulses read_done for at least two clock cycles. That cell returns to
   tracking, and out shows the next held cell if there is one.
 
-An event that arrives while the active cell is in peak mode sets pileup. An event that finds both cells
-holding is not captured and sets lost. read_done is ignored while valid is low.
+An event that arrives while the active cell is in peak mode is not captured on its own. Its charge adds to
+that cell's held level, and the cell keeps a pileup mark, which the pileup pin shows while the cell is at out
+and which clears when the cell is read. An event that finds both cells holding, or the free cell still in its
+2 us of tracking after a read, is not captured and sets lost, which the next read clears. read_done is
+ignored while valid is low.
+
+Two events less than about 0.9 us apart give one trigger edge, so the second is held as part of the first
+event's level with no flag. The mean signal current must stay under the Krummenacher return current (about
+70 pA, near 14 kcps of 4.8 fC), or the CSA output climbs to its ceiling and later events give no trigger.
+doc/model_records.rst has the count-rate records.
 
 The peaking-time trim (ptrim1, ptrim0) is chosen once at test at 27 C for each die and then left alone.
 Code 1 centres the typical corner. The shaping bench picks, at each corner, the code that brings the
@@ -106,10 +114,20 @@ peaking time nearest 1 us at 27 C and then measures it at the corner's own tempe
 Test mode
 ---------
 
-With test_mode set, the sequencer uses only cell A, atest_en is asserted and atest follows out. A voltage
+With test_mode set, the sequencer uses only cell A, atest_en is asserted and atest follows out. A falling
 step on inject then puts charge through the on-chip 50 fF Cinj in place of the detector, 1 fC for each
-20 mV of step. The make target that derives gain and linearity from three injected amplitudes is not built
-yet and stands on the pending list.
+20 mV of step. ``make test-mode CORNER=typical`` runs the whole channel on transistors with steps of 2, 15
+and 30 fC and prints the gain and linearity derived from the three readouts (benches/test_mode.py). Because
+Cinj tracks Cf, the test-mode gain moves far less over the corners than the gain for detector charge (the
+rows test_mode_gain, test_mode_cell_a and test_mode_atest below).
+
+Model
+-----
+
+A real-number SystemVerilog model of the channel (model/, one module a block) takes its parameters from block
+simulations at each corner and is compared with the transistors on the held level for 20 fC (the row
+model_agreement). The sequencer's self-checking bench and the long records in doc/model_records.rst run on
+it.
 
 Electrical characteristics
 --------------------------
@@ -125,12 +143,15 @@ taken over every corner and sample that the row asks for, and typ is the figure 
 rows with mismatch samples, the mean of the samples). The source column tells which netlists made the
 figure:
 
-- schematic means that at least one block of the bench was simulated from its SPICE schematic. Every
-  channel bench that contains the peak detector simulates its extracted netlist, with the other blocks as
-  schematics.
+- schematic, extracted peak detector means that the peak detector was simulated from its extracted layout
+  and the other blocks from their schematics. Every bench of the whole channel is of this kind.
+- schematic means that the bench held only schematics, as the stability bench does with its copies of
+  the blocks.
 - extracted means that every block of the bench was simulated from its extracted layout. This is the case
   for the peak detector's own droop row.
-- RTL means a logic simulation of rtl/sequencer.sv in Icarus.
+- RTL means a logic simulation of rtl/sequencer.sv in Icarus, and RTL and model the sequencer around the
+  channel model.
+- routed layout means the sequencer after the stock OpenROAD flow, from the flow's own reports.
 - model means the real-number model of the channel.
 
 ENC is an estimate from ``.noise`` at the shaper output, because ngspice has no periodic noise analysis and

@@ -38,11 +38,12 @@ expect csa_reset_us 14.9 15.1
 expect csa_fast_us 54.9 55.1
 expect peak_a_us 260.1 260.5
 expect hold_a_us 262.0 262.5
-expect pileup_us 263.6 264.1
 expect hold_b_us 265.0 265.5
 expect strobe_1_us 265.2 265.6
 expect read_1_us 265.6 266.0
 expect select_b_us 266.0 266.5
+# the event at 263.6 us falls on cell B's peak, and its mark shows with cell B once cell A is read
+expect pileup_us 266.0 266.5
 if {$code != 0} { incr failed; puts "FAIL ngspice exit code: $output" }
 
 puts "$passed passed, $failed failed"

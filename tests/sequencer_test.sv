@@ -363,6 +363,11 @@ module sequencer_test;
         check("outputs are 0 or 1 from the first clock in reset", unknown_samples == 0);
         check("no output unknown after reset", unknown_mask == '0);
         $display("unknown_outputs = %0d", $countones(unknown_mask));
+        $display("directed_failures = %0d", failed);
+
+        // With +figures the counts are the result, as signoff takes them, and the exit status stays 0.
+        if ($test$plusargs("figures"))
+            $finish(0);
 
         if (failed != 0)
             $fatal(1, "sequencer checks failed");

@@ -19,7 +19,7 @@ def lines_of(run, configuration, block=""):
     rows = tables.rows_of(data, block)
     pending = tables.read_pending(ROOT / "signoff" / "pending", configuration)
     values = tables.read_values(Path(run) / "spec" / "values.csv")
-    return tables.collect(rows, values, pending)
+    return tables.collect(rows, values, pending, tables.benches_with_extracted_blocks(run))
 
 
 def run_sentence(name, noise_run):

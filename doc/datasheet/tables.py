@@ -117,23 +117,49 @@ def read_values(path):
     return values
 
 
-def source_of(row, netlists):
+# Figures of the logic, which no netlist column names
+LOGIC_SOURCES = {
+    "sequencer.unknown_outputs": "RTL",
+    "sequencer.failures": "RTL and model",
+    "flow.route_violations": "routed layout",
+    "flow.setup_slack_ns": "routed layout",
+    "flow.hold_slack_ns": "routed layout",
+}
+EXTRACTED_MARK = "extracted by Magic"
+
+
+def benches_with_extracted_blocks(run):
+    """Benches whose cells in the run include a block extracted from its layout."""
+    found = set()
+    for cells in Path(run, "spec").glob("*/*/cells.spice"):
+        if EXTRACTED_MARK in cells.read_text(errors="replace"):
+            found.add(cells.parent.parent.name)
+    return found
+
+
+def source_of(row, netlists, extracted_benches=frozenset()):
     if row.figure.startswith("model."):
         return "model"
+    if row.figure in LOGIC_SOURCES:
+        return LOGIC_SOURCES[row.figure]
     if len(netlists) != 1:
         raise DatasheetError(f"row {row.name} mixes the netlists {sorted(netlists)}")
     netlist = netlists.pop()
+
+    # The channel's benches simulate the extracted peak detector with the other blocks as schematics, and
+    # signoff calls such a bench schematic.
+    if netlist == "schematic" and row.figure.split(".")[0] in extracted_benches:
+        return "schematic, extracted peak detector"
     if netlist in SOURCES:
         return SOURCES[netlist]
 
     # A models configuration calls every netlist "configured" when no block of the bench is a schematic.
-    # The logic's own command holds no block, so its figure comes from the RTL.
     if netlist == "configured":
-        return "RTL" if "command" in row.bench and "cell" not in row.bench else "extracted"
+        return "extracted"
     raise DatasheetError(f"row {row.name} has the unknown netlist '{netlist}'")
 
 
-def collect(rows, values, pending):
+def collect(rows, values, pending, extracted_benches=frozenset()):
     known = {row.name for row in rows}
     for value in values:
         if value["row"] not in known:
@@ -162,7 +188,7 @@ def collect(rows, values, pending):
             raise DatasheetError(f"row {row.name} has figures at {', '.join(extra)}, outside its corners")
         if row.samples and len(by_corner["typical"]) != row.samples:
             raise DatasheetError(f"row {row.name} has {len(by_corner['typical'])} samples, not {row.samples}")
-        lines.append(Line(row, by_corner, source_of(row, {value["netlist"] for value in mine})))
+        lines.append(Line(row, by_corner, source_of(row, {value["netlist"] for value in mine}, extracted_benches)))
     return lines
 
 

@@ -52,11 +52,11 @@ events to the cells in turn, shows the oldest held cell, and sets pileup and los
 
 The table is written by doc/datasheet/generate.py (`make datasheet`) from the spec/values.csv of one
 `signoff run` on each configuration, and doc/datasheet.rst carries the same table with the plots. min and
-max are taken over the corners and samples that each row asks for. The source column tells whether a
-figure comes from the schematic, the extracted layout, the RTL or the model. In the channel's run the
-droop, cell match and channel rows simulate the extracted peak detector with the other blocks as
-schematics, which signoff labels "schematic" because most blocks are. The stability bench breaks loops in
-copies of the schematic subcircuits, so hold_stability is on the schematic hold cell. Rows marked pending
+max are taken over the corners and samples that each row asks for. The source column tells where a figure
+comes from. The channel's benches simulate the extracted peak detector with the other blocks as schematics
+(signoff's own table calls them schematic, because most blocks are). The stability bench breaks loops in
+copies of the schematic subcircuits, so hold_stability is on the schematic hold cell. The sequencer's rows
+come from the RTL, alone or around the model, and the flow rows from the routed layout. Rows marked pending
 stand in signoff/pending with their reasons.
 
 <!-- generated results: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
