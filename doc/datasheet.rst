@@ -134,7 +134,7 @@ Electrical characteristics
 
 .. generated run: written by doc/datasheet/generate.py from a sign-off run, do not edit
 
-These figures come from run f18999d on wip-datasheet (main 7a887a3 with waveform lines added to the shaping and chain benches), run outside CI on 2 cores, which is ``signoff run signoff/ginger_peak.toml`` and ``signoff run signoff/peak_detector.toml``, with the noise breakdown from ``make noise-breakdown CORNER=typical``.
+These figures come from run 399e7f4, made outside CI on 8 cores (the peak detector's own run is on 7a059aa, with the same circuits and layout), which is ``signoff run signoff/ginger_peak.toml`` and ``signoff run signoff/peak_detector.toml``, with the noise breakdown from ``make noise-breakdown CORNER=typical``.
 
 .. end of generated run
 
@@ -160,46 +160,50 @@ same.
 
 .. generated characteristics: written by doc/datasheet/generate.py from a sign-off run, do not edit
 
-==============================================  =======  ======  ======  ============  =====  =========  ==============
-row                                             min      typ     max     limit         unit   source     status
-==============================================  =======  ======  ======  ============  =====  =========  ==============
-function_typical, typical only                  4        4       4       at least 4    -      schematic  met
-function_corners                                4        4       4       at least 4    -      schematic  met
-gain_typical, typical only                      20.28    20.28   20.28   19 to 21      mV/fC  schematic  met
-gain_corners                                    18.51    20.28   22.47   17 to 23      mV/fC  schematic  met
-nonlinearity                                    0.0479   0.1315  0.1927  at most 1     %      schematic  met
-peaking_time                                    0.8863   0.9926  1.135   0.8 to 1.2    us     schematic  met
-enc                                             170.6    170.8   175     at most 250   e-     schematic  met
-enc_stretch                                     170.6    170.8   175     at most 150   e-     schematic  stretch, unmet
-droop, 85 C                                     0.012    0.048   0.104   at most 2     mV     schematic  met
-pileup                                          0.07817  0.2633  0.3002  at most 2     %      schematic  met
-cell_match, 16 mismatch samples at typical      0.287    1.549   2.895   at most 8     mV     schematic  met
-power, typical only                             2.353    2.353   2.353   at most 2.5   mW     schematic  met
-baseline_shift                                  0        0       0       at most 5     mV     schematic  stretch, met
-csa_stability                                   59.78    62.28   65.79   at least 45   deg    schematic  met
-shaper_stability                                51.56    53.64   55.47   at least 45   deg    schematic  met
-hold_stability                                  70.25    71.1    71.1    at least 45   deg    schematic  met
-leakage_loop_stability                          69.6     78.11   80.18   at least 45   deg    schematic  met
-startup                                         53.93    53.93   71.35   at most 1000  us     schematic  met
-model_agreement, typical only                   none     none    none    at most 2     %      model      pending
-sequencer_bench, typical only                   none     none    none    at most 0     -      none       pending
-sequencer_reset, typical only                   0        0       0       at most 0     -      RTL        met
-flow_violations, typical only                   none     none    none    at most 0     -      none       pending
-flow_setup_slack, typical only                  none     none    none    at least 0    ns     none       pending
-flow_hold_slack, typical only                   none     none    none    at least 0    ns     none       pending
-trigger_one_fc, 16 mismatch samples at typical  0        0       0       at most 0     -      schematic  met
-second_event_pileup, typical only               1        1       1       at least 1    -      schematic  met
-second_event_other_cell, typical only           3        3       3       exactly 3     -      schematic  met
-release_lost, typical only                      1        1       1       at least 1    -      schematic  met
-release_no_stale, typical only                  2        2       2       exactly 2     -      schematic  met
-piled_event                                     0.4148   0.4427  0.5357  at most 2     %      schematic  met
-csa_headroom                                    152      171.4   181.8   at least 150  mV     schematic  met
-trigger_one_edge                                1        1       1       exactly 1     -      schematic  met
-trigger_release                                 0.4499   0.5736  0.6929  at most 0.9   us     schematic  met
-trigger_hysteresis                              1.45     1.657   1.759   at most 2     mV     schematic  met
-trigger_stability                               72.3     72.84   73.65   at least 45   deg    schematic  met
-droop (block alone), 85 C                       0.058    0.058   0.06    at most 2     mV     extracted  met
-==============================================  =======  ======  ======  ============  =====  =========  ==============
+==============================================  =======  ======  ======  ============  =====  ==================================  ==============
+row                                             min      typ     max     limit         unit   source                              status
+==============================================  =======  ======  ======  ============  =====  ==================================  ==============
+function_typical, typical only                  4        4       4       at least 4    -      schematic, extracted peak detector  met
+function_corners                                4        4       4       at least 4    -      schematic, extracted peak detector  met
+gain_typical, typical only                      20.28    20.28   20.28   19 to 21      mV/fC  schematic, extracted peak detector  met
+gain_corners                                    18.51    20.28   22.47   17 to 23      mV/fC  schematic, extracted peak detector  met
+nonlinearity                                    0.0479   0.1315  0.1927  at most 1     %      schematic, extracted peak detector  met
+peaking_time                                    0.8863   0.9926  1.135   0.8 to 1.2    us     schematic, extracted peak detector  met
+enc                                             170.6    170.8   175     at most 250   e-     schematic, extracted peak detector  met
+enc_stretch                                     170.6    170.8   175     at most 150   e-     schematic, extracted peak detector  stretch, unmet
+droop, 85 C                                     0.012    0.048   0.104   at most 2     mV     schematic, extracted peak detector  met
+pileup                                          0.07817  0.2633  0.3002  at most 2     %      schematic, extracted peak detector  met
+cell_match, 16 mismatch samples at typical      0.287    1.549   2.895   at most 8     mV     schematic, extracted peak detector  met
+power, typical only                             2.353    2.353   2.353   at most 2.5   mW     schematic, extracted peak detector  met
+baseline_shift                                  0        0       0       at most 5     mV     schematic, extracted peak detector  stretch, met
+csa_stability                                   59.78    62.28   65.79   at least 45   deg    schematic                           met
+shaper_stability                                51.56    53.64   55.47   at least 45   deg    schematic                           met
+hold_stability                                  70.25    71.1    71.1    at least 45   deg    schematic                           met
+leakage_loop_stability                          69.6     78.11   80.18   at least 45   deg    schematic                           met
+startup                                         53.88    53.88   71.34   at most 1000  us     schematic, extracted peak detector  met
+model_agreement, typical only                   0.637    0.637   0.637   at most 2     %      model                               met
+sequencer_bench, typical only                   0        0       0       at most 0     -      RTL and model                       met
+sequencer_reset, typical only                   0        0       0       at most 0     -      RTL                                 met
+flow_violations, typical only                   0        0       0       at most 0     -      routed layout                       met
+flow_setup_slack, typical only                  58.91    58.91   58.91   at least 0    ns     routed layout                       met
+flow_hold_slack, typical only                   0.1144   0.1144  0.1144  at least 0    ns     routed layout                       met
+trigger_one_fc, 16 mismatch samples at typical  0        0       0       at most 0     -      schematic, extracted peak detector  met
+second_event_pileup, typical only               1        1       1       at least 1    -      schematic, extracted peak detector  met
+second_event_other_cell, typical only           3        3       3       exactly 3     -      schematic, extracted peak detector  met
+release_lost, typical only                      1        1       1       at least 1    -      schematic, extracted peak detector  met
+release_no_stale, typical only                  2        2       2       exactly 2     -      schematic, extracted peak detector  met
+piled_event                                     0.4148   0.4427  0.5357  at most 2     %      schematic, extracted peak detector  met
+csa_headroom                                    152      171.4   181.8   at least 150  mV     schematic, extracted peak detector  met
+trigger_one_edge                                1        1       1       exactly 1     -      schematic, extracted peak detector  met
+trigger_release                                 0.4499   0.5736  0.6929  at most 0.9   us     schematic, extracted peak detector  met
+trigger_hysteresis                              1.45     1.657   1.759   at most 2     mV     schematic, extracted peak detector  met
+trigger_stability                               72.3     72.84   73.65   at least 45   deg    schematic                           met
+test_mode_gain                                  20.63    20.66   20.7    17 to 23      mV/fC  schematic, extracted peak detector  met
+test_mode_cell_a                                0        0       0       at most 0     -      schematic, extracted peak detector  met
+test_mode_atest                                 0        0       0.0001  at most 1     mV     schematic, extracted peak detector  met
+model_gain, typical only                        20.26    20.26   20.26   19 to 21      mV/fC  model                               met
+droop (block alone), 85 C                       0.058    0.058   0.06    at most 2     mV     extracted                           met
+==============================================  =======  ======  ======  ============  =====  ==================================  ==============
 
 .. end of generated characteristics
 
@@ -207,11 +211,7 @@ Rows that the run did not measure stand on the pending list with these reasons:
 
 .. generated pending: written by doc/datasheet/generate.py from a sign-off run, do not edit
 
-- model_agreement: the real-number model of the channel is not built yet
-- sequencer_bench: the self-checking bench around the channel model is not built yet
-- flow_violations: the stock OpenROAD flow script for the sequencer is not built yet
-- flow_setup_slack: the stock OpenROAD flow script for the sequencer is not built yet
-- flow_hold_slack: the stock OpenROAD flow script for the sequencer is not built yet
+None.
 
 .. end of generated pending
 
@@ -266,7 +266,7 @@ buffered level of the cell shown, so it sits above them by the follower's gate-s
 
 .. generated details: written by doc/datasheet/generate.py from a sign-off run, do not edit
 
-For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.3 and 201.9 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.1, 675.2, 336.7 and 224.0 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run f18999d on wip-datasheet (main 7a887a3 with waveform lines added to the shaping and chain benches), run outside CI on 2 cores.
+For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.3 and 201.9 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.1, 675.2, 336.7 and 224.0 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run 399e7f4, made outside CI on 8 cores (the peak detector's own run is on 7a059aa, with the same circuits and layout).
 
 .. end of generated details
 

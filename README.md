@@ -61,58 +61,69 @@ stand in signoff/pending with their reasons.
 
 <!-- generated results: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
 
-These figures come from run f18999d on wip-datasheet (main 7a887a3 with waveform lines added to the shaping and chain benches), run outside CI on 2 cores, which is `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml`, with the noise breakdown from `make noise-breakdown CORNER=typical`.
+These figures come from run 399e7f4, made outside CI on 8 cores (the peak detector's own run is on 7a059aa, with the same circuits and layout), which is `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml`, with the noise breakdown from `make noise-breakdown CORNER=typical`.
 
 | row | limit | unit | typical | min to max | source | status |
 |---|---|---|---|---|---|---|
-| function_typical, typical only | at least 4 |  | 4 | 4 | schematic | met |
-| function_corners | at least 4 |  | 4 | 4 | schematic | met |
-| gain_typical, typical only | 19 to 21 | mV/fC | 20.28 | 20.28 | schematic | met |
-| gain_corners | 17 to 23 | mV/fC | 20.28 | 18.51 to 22.47 | schematic | met |
-| nonlinearity | at most 1 | % | 0.1315 | 0.0479 to 0.1927 | schematic | met |
-| peaking_time | 0.8 to 1.2 | us | 0.9926 | 0.8863 to 1.135 | schematic | met |
-| enc | at most 250 | e- | 170.8 | 170.6 to 175 | schematic | met |
-| enc_stretch | at most 150 | e- | 170.8 | 170.6 to 175 | schematic | stretch, unmet |
-| droop, 85 C | at most 2 | mV | 0.048 | 0.012 to 0.104 | schematic | met |
-| pileup | at most 2 | % | 0.2633 | 0.07817 to 0.3002 | schematic | met |
-| cell_match, 16 mismatch samples at typical | at most 8 | mV | 1.549 | 0.287 to 2.895 | schematic | met |
-| power, typical only | at most 2.5 | mW | 2.353 | 2.353 | schematic | met |
-| baseline_shift | at most 5 | mV | 0 | 0 | schematic | stretch, met |
+| function_typical, typical only | at least 4 |  | 4 | 4 | schematic, extracted peak detector | met |
+| function_corners | at least 4 |  | 4 | 4 | schematic, extracted peak detector | met |
+| gain_typical, typical only | 19 to 21 | mV/fC | 20.28 | 20.28 | schematic, extracted peak detector | met |
+| gain_corners | 17 to 23 | mV/fC | 20.28 | 18.51 to 22.47 | schematic, extracted peak detector | met |
+| nonlinearity | at most 1 | % | 0.1315 | 0.0479 to 0.1927 | schematic, extracted peak detector | met |
+| peaking_time | 0.8 to 1.2 | us | 0.9926 | 0.8863 to 1.135 | schematic, extracted peak detector | met |
+| enc | at most 250 | e- | 170.8 | 170.6 to 175 | schematic, extracted peak detector | met |
+| enc_stretch | at most 150 | e- | 170.8 | 170.6 to 175 | schematic, extracted peak detector | stretch, unmet |
+| droop, 85 C | at most 2 | mV | 0.048 | 0.012 to 0.104 | schematic, extracted peak detector | met |
+| pileup | at most 2 | % | 0.2633 | 0.07817 to 0.3002 | schematic, extracted peak detector | met |
+| cell_match, 16 mismatch samples at typical | at most 8 | mV | 1.549 | 0.287 to 2.895 | schematic, extracted peak detector | met |
+| power, typical only | at most 2.5 | mW | 2.353 | 2.353 | schematic, extracted peak detector | met |
+| baseline_shift | at most 5 | mV | 0 | 0 | schematic, extracted peak detector | stretch, met |
 | csa_stability | at least 45 | deg | 62.28 | 59.78 to 65.79 | schematic | met |
 | shaper_stability | at least 45 | deg | 53.64 | 51.56 to 55.47 | schematic | met |
 | hold_stability | at least 45 | deg | 71.1 | 70.25 to 71.1 | schematic | met |
 | leakage_loop_stability | at least 45 | deg | 78.11 | 69.6 to 80.18 | schematic | met |
-| startup | at most 1000 | us | 53.93 | 53.93 to 71.35 | schematic | met |
-| model_agreement, typical only | at most 2 | % | none | none | model | pending |
-| sequencer_bench, typical only | at most 0 |  | none | none | none | pending |
+| startup | at most 1000 | us | 53.88 | 53.88 to 71.34 | schematic, extracted peak detector | met |
+| model_agreement, typical only | at most 2 | % | 0.637 | 0.637 | model | met |
+| sequencer_bench, typical only | at most 0 |  | 0 | 0 | RTL and model | met |
 | sequencer_reset, typical only | at most 0 |  | 0 | 0 | RTL | met |
-| flow_violations, typical only | at most 0 |  | none | none | none | pending |
-| flow_setup_slack, typical only | at least 0 | ns | none | none | none | pending |
-| flow_hold_slack, typical only | at least 0 | ns | none | none | none | pending |
-| trigger_one_fc, 16 mismatch samples at typical | at most 0 |  | 0 | 0 | schematic | met |
-| second_event_pileup, typical only | at least 1 |  | 1 | 1 | schematic | met |
-| second_event_other_cell, typical only | exactly 3 |  | 3 | 3 | schematic | met |
-| release_lost, typical only | at least 1 |  | 1 | 1 | schematic | met |
-| release_no_stale, typical only | exactly 2 |  | 2 | 2 | schematic | met |
-| piled_event | at most 2 | % | 0.4427 | 0.4148 to 0.5357 | schematic | met |
-| csa_headroom | at least 150 | mV | 171.4 | 152 to 181.8 | schematic | met |
-| trigger_one_edge | exactly 1 |  | 1 | 1 | schematic | met |
-| trigger_release | at most 0.9 | us | 0.5736 | 0.4499 to 0.6929 | schematic | met |
-| trigger_hysteresis | at most 2 | mV | 1.657 | 1.45 to 1.759 | schematic | met |
+| flow_violations, typical only | at most 0 |  | 0 | 0 | routed layout | met |
+| flow_setup_slack, typical only | at least 0 | ns | 58.91 | 58.91 | routed layout | met |
+| flow_hold_slack, typical only | at least 0 | ns | 0.1144 | 0.1144 | routed layout | met |
+| trigger_one_fc, 16 mismatch samples at typical | at most 0 |  | 0 | 0 | schematic, extracted peak detector | met |
+| second_event_pileup, typical only | at least 1 |  | 1 | 1 | schematic, extracted peak detector | met |
+| second_event_other_cell, typical only | exactly 3 |  | 3 | 3 | schematic, extracted peak detector | met |
+| release_lost, typical only | at least 1 |  | 1 | 1 | schematic, extracted peak detector | met |
+| release_no_stale, typical only | exactly 2 |  | 2 | 2 | schematic, extracted peak detector | met |
+| piled_event | at most 2 | % | 0.4427 | 0.4148 to 0.5357 | schematic, extracted peak detector | met |
+| csa_headroom | at least 150 | mV | 171.4 | 152 to 181.8 | schematic, extracted peak detector | met |
+| trigger_one_edge | exactly 1 |  | 1 | 1 | schematic, extracted peak detector | met |
+| trigger_release | at most 0.9 | us | 0.5736 | 0.4499 to 0.6929 | schematic, extracted peak detector | met |
+| trigger_hysteresis | at most 2 | mV | 1.657 | 1.45 to 1.759 | schematic, extracted peak detector | met |
 | trigger_stability | at least 45 | deg | 72.84 | 72.3 to 73.65 | schematic | met |
+| test_mode_gain | 17 to 23 | mV/fC | 20.66 | 20.63 to 20.7 | schematic, extracted peak detector | met |
+| test_mode_cell_a | at most 0 |  | 0 | 0 | schematic, extracted peak detector | met |
+| test_mode_atest | at most 1 | mV | 0 | 0 to 0.0001 | schematic, extracted peak detector | met |
+| model_gain, typical only | 19 to 21 | mV/fC | 20.26 | 20.26 | model | met |
 | droop (block alone), 85 C | at most 2 | mV | 0.058 | 0.058 to 0.06 | extracted | met |
 
 <!-- end of generated results -->
 
 <!-- generated details: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
 
-For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.3 and 201.9 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.1, 675.2, 336.7 and 224.0 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run f18999d on wip-datasheet (main 7a887a3 with waveform lines added to the shaping and chain benches), run outside CI on 2 cores.
+For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.3 and 201.9 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.1, 675.2, 336.7 and 224.0 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run 399e7f4, made outside CI on 8 cores (the peak detector's own run is on 7a059aa, with the same circuits and layout).
 
 <!-- end of generated details -->
 
+In run 399e7f4 the channel's spec step passed 37 of 37 items in 22 minutes on 8 cores (145 core-minutes for
+the whole run), and its faults check failed on the logic fault alone: under that patch the sequencer's
+directed test stopped the bench before it printed any figure, and signoff takes a row with no figure as an
+error rather than a failure. Commit 7a059aa lets the bench print its counts under a fault, and the patched
+sequencer then gave failures = 112 (a scratch run of the bench's command on a patched copy). The peak
+detector's run ended SIGNOFF PASS.
+
 Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
-passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from .noise at the shaper output, broken
-down by device in doc/noise.rst. The crossings of process, supply, temperature and passives that the locked
+passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from .noise at
+the shaper output, broken down by device in doc/noise.rst. The crossings of process, supply, temperature and passives that the locked
 corners leave out were run once outside CI (`make crossed`), and doc/crossed_corners.rst records them.
 
 ## Layout
