@@ -121,6 +121,11 @@ error rather than a failure. Commit 7a059aa lets the bench print its counts unde
 sequencer then gave failures = 112 (a scratch run of the bench's command on a patched copy). The peak
 detector's run ended SIGNOFF PASS.
 
+CI's `.ci/run` on a clean clone of commit 51b8abb ended with 12 passed and 0 failed, and SIGNOFF PASS for
+both configurations, with every planted fault caught (3 of 3 in the channel, 1 of 1 in the peak detector).
+Its spec/values.csv files equal those of run 399e7f4 line for line. It took 24 minutes on 8 cores, 148
+core-minutes in all.
+
 Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from .noise at
 the shaper output, broken down by device in doc/noise.rst. The crossings of process, supply, temperature and passives that the locked
