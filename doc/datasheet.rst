@@ -103,8 +103,8 @@ and which clears when the cell is read. An event that finds both cells holding, 
 ignored while valid is low.
 
 Two events less than about 0.9 us apart give one trigger edge, so the second is held as part of the first
-event's level with no flag. The mean signal current must stay under the Krummenacher return current (about
-70 pA, near 14 kcps of 4.8 fC), or the CSA output climbs to its ceiling and later events give no trigger.
+event's level with no flag. The mean signal current must stay under the Krummenacher return current (72 pA
+in the model's typical fit of run 399e7f4, near 14 kcps of 4.8 fC), or the CSA output climbs to its ceiling and later events give no trigger.
 doc/model_records.rst has the count-rate records.
 
 The peaking-time trim (ptrim1, ptrim0) is chosen once at test at 27 C for each die and then left alone.

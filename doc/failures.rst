@@ -310,8 +310,19 @@ Model without the hold cell's overshoot
 The first model of the hold cell followed its input's peak exactly, and the model bench gave 1.74 % of
 agreement at typical against the 2 % limit. The extracted cell overshoots its input's peak by 2.7 mV on
 250 mV in peak mode. The model's hold cell now scales its rise in peak mode by a fitted gain (1.0156 at
-typical), and the agreement is 0.64 % at typical, 0.15 % at slow_cold and 1.13 % at fast_hot (the model
-bench run at each corner once, outside CI).
+typical), and the agreement is 0.637 % at typical, 0.153 % at slow_cold and 1.131 % at fast_hot (``make
+model-transfer`` on commit 618cee8, outside CI; sign-off run 399e7f4 printed the same 0.637 % at typical).
+
+Logic fault that left no figure
+-------------------------------
+
+In sign-off run 399e7f4 the planted logic fault (a peak window of 2 cycles) was not counted as caught. Under
+the patch the directed sequencer test stopped with a fatal error before the bench around the model ran, so
+the row sequencer_bench had no figure, and signoff takes a row with no figure as an error, not a failure.
+The bench command now runs the directed test with +figures, which prints its counts and leaves the exit
+status at 0, and a time-out of the model bench is counted as a failure and printed. A scratch run of the
+command on a patched copy printed failures = 112, and the clean-clone CI runs of commits 51b8abb and
+7687bf0 counted the fault as caught. The directed test still fails CI on its own as a test step.
 
 Operating point caught in the comparator's hysteresis
 -----------------------------------------------------

@@ -42,7 +42,7 @@ deviation above 30 fC is taken from the same line.
 
 The model stays linear to 40 fC at every corner. Its CSA ceiling, fitted from a 150 fC event, is 1.60 V above
 the baseline at typical and 1.14 V at slow_cold, and 40 fC takes 0.39 V of it. The transistor channel's
-nonlinearity (0.132 % at typical, 0.193 % at worst in the sign-off run) is larger than the model's, because
+nonlinearity (0.132 % at typical, 0.193 % at worst in sign-off run 399e7f4) is larger than the model's, because
 the model has no loop-gain compression in the CSA and only the Krummenacher kink. The model's agreement on
 20 fC in the same runs was 0.637 %, 0.153 % and 1.131 %.
 

@@ -149,7 +149,7 @@ model/ holds a real-number SystemVerilog model of the channel, one module a bloc
 analog cell (the detector current in nA and the inject pin's voltage in place of the analog inputs). It runs
 on its own 5 ns step in Icarus.
 
-| block | equations | fitted at typical |
+| block | equations | fitted at typical in run 399e7f4 |
 |---|---|---|
 | csa_model | each charge Q steps the excursion by Q/Cf; the Krummenacher return is dx/dt = -S tanh(x / (S tau)), so small steps decay with tau and large ones at the constant slew S = Is/Cf; a ceiling; csa_reset clamps, csa_fast speeds the return 100 times | 9.80 mV/fC, tau 88.9 us, S 0.72 mV/us (Is near 72 pA), ceiling 1.60 V above the baseline |
 | shaper_model | CR, then RC with gain g, then RC, one time constant; output about vbl | g 7.65, 495.5 ns |
@@ -164,7 +164,8 @@ shaped pulse. It fits the parameters from them, runs the model, simulates the tr
 20 fC with the transfer bench's controls, and prints agreement_pct and the model's own gain. No parameter
 comes from the 20 fC channel run. The model's trigger release level holds the comparator's slower release
 as well as its hysteresis, so the hysteresis row and bench, not the model, judge the comparator. The
-model's defaults are the typical fit, and the sequencer bench uses them.
+model's defaults are the typical fit, and the sequencer bench uses them. In run 399e7f4 the model bench printed
+agreement_pct = 0.637 and gain_mv_per_fc = 20.263 at typical, and CI's runs printed the same.
 
 ## Sequencer
 
