@@ -6,7 +6,7 @@ BUILD := build
 IVERILOG := iverilog -g2012
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout chain bench crossed noise-breakdown test-mode sequencer-test sequencer-bench model-transfer model-rate flow test layout-png datasheet lock clean
+.PHONY: all rtl layout chain bench crossed noise-breakdown test-mode sequencer-test sequencer-bench model-transfer model-pairs model-recovery model-rate flow test layout-png datasheet lock clean
 
 all: chain
 
@@ -48,17 +48,23 @@ sequencer-test:
 # the sequencer and its tester around the channel model: directed cases and seeded random streams
 sequencer-bench:
 	mkdir -p $(BUILD)
-	$(IVERILOG) -o $(BUILD)/sequencer_bench.vvp model/*.sv rtl/sequencer.sv benches/tester.sv benches/sequencer_bench.sv
+	$(IVERILOG) -o $(BUILD)/sequencer_bench.vvp model/*.sv rtl/sequencer.sv benches/sequencer_bench.sv
 	vvp -n $(BUILD)/sequencer_bench.vvp
 
-# long records on the model, outside CI: the transfer at the three corners' fitted parameters, and
-# Poisson streams through the sequencer
+# long records on the model, outside CI: the transfer at the three corners' fitted parameters, pairs of
+# events against their spacing, the recovery after 100 fC, and Poisson streams through the sequencer
 MODEL_RUN := $(BUILD)/model_corners
 # The run prints model_gain, a typical row, as missed at the other corners and then exits 1, so its status
 # is not taken. The records script fails when a corner left no parameters.
 model-transfer: rtl layout
 	-signoff sim $(CONFIG) model --corner typical,slow_cold,fast_hot -j 3 --out $(MODEL_RUN)
 	tclsh benches/model_records.tcl transfer $(MODEL_RUN)
+
+model-pairs:
+	tclsh benches/model_records.tcl pairs
+
+model-recovery:
+	tclsh benches/model_records.tcl recovery
 
 model-rate:
 	tclsh benches/model_records.tcl rate

@@ -5,7 +5,7 @@ ginger-peak baseline: output baseline at 10 pA and 5 nA of leakage, each checked
 * gmin across the leakage junction would add 2.6 pA, a quarter of the 10 pA asked
 .option gmin=1e-15
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak={leak}
 
 * 15 FC AT 2 US INTO CELL A, HELD FROM 4 US

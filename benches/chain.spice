@@ -2,7 +2,7 @@ ginger-peak chain: four events through the whole channel with the sequencer and 
 .include $ROOT/design/ginger_peak.spice
 .include $ROOT/benches/fixture.spice
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * EVENTS: 2 FC AT 260 US, 30 FC AT 270 US, 15 FC AT 275 US, 10 FC AT 285 US

@@ -3,7 +3,7 @@ ginger-peak csa margins: input-branch devices out of triode from baseline to +0.
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/leakage_check.spice
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * SLOW CHARGE RAMP

@@ -3,7 +3,7 @@ ginger-peak droop: change of the held level at out over 100 us of hold
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/leakage_check.spice
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * 30 FC AT 2 US INTO CELL A, HELD FROM 4 US

@@ -1,7 +1,7 @@
 * Test fixture around ginger_peak: supplies, references, detector and pad loads
 .include $ROOT/benches/detector.spice
 
-.subckt fixture in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en
+.subckt fixture in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en
 + csa_reset csa_fast vdda vddd ileak=1n vth_offset=11m ramp=0 ptrim=1
 + inject_at=1 inject_gap=20u inject1=0 inject2=0 inject3=0
 * SUPPLIES
@@ -48,11 +48,12 @@ rc8 csa_fast csa_fast_pin 1k
 vptrim0 ptrim0 0 {vddd*(ptrim-2*floor(ptrim/2))}
 vptrim1 ptrim1 0 {vddd*floor(ptrim/2)}
 
-xdut in inject_pad ibias vbl vth out atest trigger sample_a_pin sample_b_pin bleed_a_pin bleed_b_pin
+xdut in inject_pad ibias vbl vth out atest trigger over sample_a_pin sample_b_pin bleed_a_pin bleed_b_pin
 + select_b_pin atest_en_pin csa_reset_pin csa_fast_pin ptrim0 ptrim1 vdda vddd 0 ginger_peak
 
 * PAD AND INPUT LOADS
 cout out 0 10p
 catest atest 0 10p
 ctrigger trigger 0 10f
+cover over 0 10f
 .ends

@@ -4,7 +4,7 @@ ginger-peak match: held levels of cells A and B for 15 fC, each from the same se
 .include $ROOT/benches/leakage_check.spice
 .param use_b=0
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * 15 FC AT 2 US INTO THE CHOSEN CELL, HELD FROM 4 US; THE OTHER CELL TRACKS

@@ -2,6 +2,7 @@ set charge_small_fc 3
 set charge_large_fc 30
 set charge_overload_fc 150
 set charge_compared_fc 20
+set ramp_na 6
 
 # WAVEFORM TABLES
 
@@ -112,8 +113,9 @@ proc decay_time_constant {time1 excursion1 time2 excursion2} {
     expr {($time2 - $time1) / log(double($excursion1) / $excursion2)}
 }
 
-# CSA, shaper and trigger stage from deck A: columns csa, shaped, fast, trigger, vbl, vth. Events of the small,
-# large and overload charges start at 2, 30 and 50 us and last 20 ns.
+# CSA, shaper and trigger stage from deck A: columns csa, shaped, fast, trigger, vbl, vth, over. Events of the
+# small, large and overload charges start at 2, 30 and 70 us and last 20 ns, and a ramp of current into the
+# input from 45 to 53 us trips the overload comparator.
 proc fit_front {table small_fc large_fc vddd} {
     set e2 [expr {2.0 * exp(-2.0)}]
 
@@ -129,9 +131,9 @@ proc fit_front {table small_fc large_fc vddd} {
     set rise [expr {max(1e-9, $half - 30.01e-6)}]
     set tau_return [decay_time_constant 8e-6 [expr {[value_at $table 1 8e-6] - $baseline}] \
         28e-6 [expr {[value_at $table 1 28e-6] - $baseline}]]
-    set slew [expr {([value_at $table 1 36e-6] - [value_at $table 1 49.5e-6]) / 13.5e-6}]
+    set slew [expr {([value_at $table 1 36e-6] - [value_at $table 1 44e-6]) / 8e-6}]
     positive "the CSA return slew" $slew
-    set ceiling [expr {[lindex [extreme $table 1 max 50e-6 53e-6] 1] - $baseline}]
+    set ceiling [expr {[lindex [extreme $table 1 max 70e-6 73e-6] 1] - $baseline}]
 
     # SHAPER
     set vbl [value_at $table 5 1.9e-6]
@@ -140,7 +142,7 @@ proc fit_front {table small_fc large_fc vddd} {
     set shaper_peak [expr {$peak - [value_at $table 2 29.95e-6]}]
     set shaper_gain [expr {$shaper_peak / ($large_step * $e2)}]
     set shaper_tau [positive "the shaper time constant" [expr {($peak_time - $half) / 2.0}]]
-    set shaper_ceiling [lindex [extreme $table 2 max 50e-6 53e-6] 1]
+    set shaper_ceiling [lindex [extreme $table 2 max 70e-6 73e-6] 1]
 
     # TRIGGER STAGE AND COMPARATOR
     set small_half [crossing $table 1 [expr {$baseline + $small_step / 2}] rising 2e-6 2.5e-6]
@@ -158,7 +160,7 @@ proc fit_front {table small_fc large_fc vddd} {
     # hysteresis bench measures under 2 mV, and the model keeps the release time instead.
     set fell [crossing $table 4 [expr {$vddd / 2}] falling $raised 5e-6]
     set hysteresis [expr {max(0.0, [value_at $table 3 [expr {$fell - $delay}]] - $vth)}]
-    set floor [lindex [extreme $table 3 min 50e-6 53e-6] 1]
+    set floor [lindex [extreme $table 3 min 70e-6 73e-6] 1]
 
     dict create vbl $vbl csa_gain_v_per_fc $gain csa_rise_ns [expr {$rise * 1e9}] \
         csa_return_tau_us [expr {$tau_return * 1e6}] csa_return_slew_v_per_us [expr {$slew * 1e-6}] \
@@ -167,7 +169,44 @@ proc fit_front {table small_fc large_fc vddd} {
         shaper_ceiling_v $shaper_ceiling \
         trigger_gain $trigger_gain trigger_tau_ns [expr {$trigger_tau * 1e9}] \
         trigger_offset_v [expr {$fast_rest - $vbl}] trigger_floor_v $floor trigger_threshold_v $threshold \
-        trigger_hysteresis_v $hysteresis trigger_delay_ns [expr {$delay * 1e9}]
+        trigger_hysteresis_v $hysteresis trigger_delay_ns [expr {$delay * 1e9}] \
+        {*}[fit_overload $table $baseline $slew $vddd 45e-6 53e-6 70e-6]
+}
+
+# Overload comparator and its return path from deck A's column 7. The ramp trips the comparator, whose
+# return current then brings the CSA back below the release level; the overload charge trips it again.
+proc fit_overload {table baseline return_slew vddd ramp_start ramp_stop overload_start} {
+    set half [expr {$vddd / 2}]
+    if {[value_at $table 7 $ramp_start] > $half} { error "over is high before the ramp" }
+    set ramp_rise [crossing $table 7 $half rising $ramp_start $ramp_stop]
+    set ramp_fall [crossing $table 7 $half falling $ramp_rise $overload_start]
+    set step_rise [crossing $table 7 $half rising $overload_start [expr {$overload_start + 1e-6}]]
+
+    # DELAY AND TRIP LEVEL
+    # The overload charge's step passes every level within nanoseconds, so the delay taken from it hardly
+    # depends on the trip level, and two rounds settle both. The slower ramp then also puts any extra delay
+    # at small overdrive into the trip level, where it acts the same way in the model.
+    set before [value_at $table 1 $overload_start]
+    set delay [expr {$step_rise - [crossing $table 1 [expr {$before + 0.1}] rising $overload_start $step_rise]}]
+    foreach round {1 2} {
+        set trip [expr {[value_at $table 1 [expr {$ramp_rise - $delay}]] - $baseline}]
+        set crossed [crossing $table 1 [expr {$baseline + $trip}] rising $overload_start $step_rise]
+        set delay [positive "the overload comparator's delay" [expr {$step_rise - $crossed}]]
+    }
+    set release [expr {[value_at $table 1 [expr {$ramp_fall - $delay}]] - $baseline}]
+    positive "the release level" $release
+    if {!($trip > $release)} { error "the trip level $trip V is not above the release level $release V" }
+
+    # RETURN SLOPE
+    # Between the end of the ramp and the release, the CSA falls at the switched slope on top of Is/Cf.
+    set from [expr {$ramp_stop + 0.5e-6}]
+    set to [expr {$ramp_fall - $delay - 0.2e-6}]
+    if {$to - $from < 1e-6} { error "the comparator stays high only [expr {($ramp_fall - $ramp_stop) * 1e6}] us after the ramp" }
+    set fall [expr {([value_at $table 1 $from] - [value_at $table 1 $to]) / ($to - $from)}]
+    set overload_slew [positive "the overload return slew" [expr {$fall - $return_slew}]]
+
+    dict create overload_trip_v $trip overload_release_v $release overload_delay_ns [expr {$delay * 1e9}] \
+        csa_overload_slew_v_per_us [expr {$overload_slew * 1e-6}]
 }
 
 # Peak detector and output buffer from deck B: columns in, held, out. The input rests until 0.5 us, ramps at
@@ -177,13 +216,14 @@ proc fit_hold {table ramp_v_per_us peak_us hold_us} {
     set lag_error [expr {[value_at $table 1 0.95e-6] + $offset - [value_at $table 2 0.95e-6]}]
     set lag [expr {max(1e-9, $lag_error / ($ramp_v_per_us * 1e6))}]
 
-    set before [expr {$hold_us * 1e-6 - 20e-9}]
-    set after [expr {$hold_us * 1e-6 + 200e-9}]
+    # The read buffer settles for about 0.5 us after the hold edge, so droop is taken from 1 us after it, and
+    # the pedestal is the settled level carried back to the edge along that droop.
+    set hold [expr {$hold_us * 1e-6}]
+    set before [expr {$hold - 20e-9}]
+    set settled [expr {$hold + 1e-6}]
     set end [lindex $table end 0]
-    set pedestal [expr {[value_at $table 2 $after] - [value_at $table 2 $before]}]
-    # The read buffer settles for about 0.5 us after the hold edge, so droop is taken from 1 us after it.
-    set settled [expr {$hold_us * 1e-6 + 1e-6}]
     set droop [expr {([value_at $table 2 $settled] - [value_at $table 2 $end]) / ($end - $settled)}]
+    set pedestal [expr {[value_at $table 2 $settled] + $droop * ($settled - $hold) - [value_at $table 2 $before]}]
 
     # Rise of the hold over the rise of its input, both from the start of peak mode
     set start [value_at $table 2 [expr {$peak_us * 1e-6}]]
@@ -327,7 +367,7 @@ proc channel_deck {title stimulus controls} {
     set text "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
     append text ".include [file join $root design ginger_peak.spice]\n\n$fixture\n"
     append text "[read_text [file join $root benches leakage_check.spice]]\n"
-    append text "xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast\n"
+    append text "xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast\n"
     append text "+ vdda vddd fixture ileak=1n\n\n$stimulus\n"
     foreach {pin level} $controls {
         append text "v$pin $pin 0 $level\n"
@@ -365,13 +405,15 @@ if {[info script] eq $::argv0} {
     set tracking {sample_a {{vddd}} sample_b {{vddd}} bleed_a {{vddd}} bleed_b {{vddd}} select_b 0 atest_en 0
         csa_reset 0 csa_fast 0}
 
-    # FRONT END: CSA, SHAPER AND TRIGGER STAGE
+    # FRONT END: CSA, SHAPER, TRIGGER STAGE AND OVERLOAD COMPARATOR
     # Both cells track throughout. The small event stays inside the Krummenacher pair's linear range for its
-    # return, the large one gives the gains and the return slew, and the overload gives the ceilings.
-    set vectors {xbench.xdut.csa_out xbench.xdut.shaped xbench.xdut.xtrigger.fast trigger xbench.vbl xbench.vth}
-    set text [channel_deck "model: CSA, shaper and trigger stage in the channel" \
-        [charge_pulses [list 2e-6 $charge_small_fc 30e-6 $charge_large_fc 50e-6 $charge_overload_fc]] $tracking]
-    append text ".control\nsave [join $vectors]\ntran 5n 53u\n"
+    # return, and the large one gives the gains and the return slew. A ramp of current then trips the
+    # overload comparator slowly, and the overload charge gives the ceilings and the comparator's delay.
+    set vectors {xbench.xdut.csa_out xbench.xdut.shaped xbench.xdut.xtrigger.fast trigger xbench.vbl xbench.vth over}
+    set stimulus [charge_pulses [list 2e-6 $charge_small_fc 30e-6 $charge_large_fc 70e-6 $charge_overload_fc]]
+    append stimulus "\niramp in 0 pwl(0 0 45u 0 45.02u ${ramp_na}n 53u ${ramp_na}n 53.02u 0)"
+    set text [channel_deck "model: CSA, shaper, trigger stage and overload comparator in the channel" $stimulus $tracking]
+    append text ".control\nsave [join $vectors]\ntran 5n 73u\n"
     append text "wrdata front.dat [join [lmap vector $vectors {string cat v( $vector )}]]\n.endc\n.end\n"
     file delete front.dat
     if {[catch {
@@ -395,7 +437,7 @@ if {[info script] eq $::argv0} {
     append text "* SUPPLIES AND BIAS\nvsupply_a supply_a 0 {vdd}\nrsupply_a supply_a vdda 1\n"
     append text "vsupply_d supply_d 0 {vddd}\nrsupply_d supply_d vddd 1\n"
     append text "iref vdda ibias 10u\nrref vdda ibias 10meg\n"
-    append text "xbias ibias vref ib_csa ib_shaper ib_trigger ib_peak ib_buffer vdda 0 bias\n\n"
+    append text "xbias ibias vref vtrip vrelease ib_csa ib_shaper ib_trigger ib_peak ib_buffer ib_overload vdda 0 bias\n\n"
     append text "* SHAPED INPUT\nvin source 0 pwl($points)\nrin source shaped 1k\ncw_shaped shaped 0 100f\n\n"
     append text "* BLOCKS\nxpeak shaped held sample_a_pin sample_b_pin bleed_a_pin bleed_b_pin select_b_pin ib_peak vdda vddd 0 peak_detector\n"
     append text "cw_held held 0 50f\nxbuffer held out atest atest_en_pin ib_buffer vdda vddd 0 output_buffer\n"

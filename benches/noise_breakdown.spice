@@ -3,7 +3,7 @@ ginger-peak noise breakdown: per-device spectra at the shaper output, for benche
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/leakage_check.spice
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * 1 FC AT 1 US FOR THE SIGNAL, UNIT AC FOR .NOISE

@@ -4,7 +4,7 @@ ginger-peak piled: 15 fC on a CSA output raised about 0.5 V by earlier events, a
 .include $ROOT/benches/leakage_check.spice
 .param earlier=25
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * EVENTS AT 2, 12 AND 22 US

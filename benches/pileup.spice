@@ -4,7 +4,7 @@ ginger-peak pileup: 30 fC then 15 fC 5 us later, against each event alone
 .include $ROOT/benches/leakage_check.spice
 .param first=30 second=15
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * EVENTS AT 2 US AND 7 US

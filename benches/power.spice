@@ -3,7 +3,7 @@ ginger-peak power: idle power from both supplies, from a transient
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/leakage_check.spice
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 vsample_a sample_a 0 {vddd}

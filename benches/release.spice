@@ -3,7 +3,7 @@ ginger-peak release: an event one clock after a cell is released is reported los
 .include $ROOT/benches/fixture.spice
 .param third=266.403u
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * EVENTS: 10 FC AT 260 US INTO A, 20 FC AT 263 US INTO B, 5 FC ONE CLOCK AFTER THE TESTER RELEASES A

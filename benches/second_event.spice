@@ -2,7 +2,7 @@ ginger-peak second event: 1.5 us after 30 fC it must be flagged pileup, 3 us aft
 .include $ROOT/design/ginger_peak.spice
 .include $ROOT/benches/fixture.spice
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * EVENTS: 30 FC AT 260 US AND 2 FC AT 261.5 US, 30 FC AT 280 US AND 5 FC AT 283 US

@@ -4,7 +4,7 @@ ginger-peak shaping: peaking time with the trim code a tester would choose at 27
 .include $ROOT/benches/leakage_check.spice
 .param code=1
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n ptrim={code}
 
 * 15 FC AT 1 US, CENTRED AT 1.01 US

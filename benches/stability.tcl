@@ -325,7 +325,7 @@ proc run_deck {tag subckt side new loop leakage} {
         append text ".include [file join $root design $name.spice]\n"
     }
     append text "\n$fixture\n"
-    append text "xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast\n"
+    append text "xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast\n"
     append text "+ vdda vddd fixture ileak=$leakage\n\n"
     dict for {pin level} [dict get $states [dict get $loop state]] {
         append text "v$pin $pin 0 [expr {$level ? "{vddd}" : 0}]\n"

@@ -4,7 +4,7 @@ ginger-peak startup: supplies from zero, reset as the chip gives it, then a 15 f
 
 .param powerup=1 event=1450u
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n ramp={powerup}
 
 * 15 FC AT 1450 US, AFTER THE BASELINE HAS SETTLED

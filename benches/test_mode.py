@@ -102,6 +102,8 @@ def analyse(columns, first_step, gap, charges):
             cell_b_reads += 1
 
     slope, intercept = fit_line(charges, levels)
+    if slope <= 0:
+        raise ReadoutError(f"fitted slope {slope:.3f} mV/fC is not positive")
     full_scale = slope * max(charges) + intercept
     if full_scale <= 0:
         raise ReadoutError(f"fitted full scale {full_scale:.3f} mV is not positive")

@@ -4,7 +4,7 @@ ginger-peak test mode: three tester steps on inject through Cinj, read from cell
 
 * STEPS OF 40, 300 AND 600 MV: 2, 15 AND 30 FC AT 260, 280 AND 300 US
 * The sequencer takes events from 250 us after rst_n rises, once the CSA has settled.
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n inject_at=260u inject_gap=20u inject1=40m inject2=300m inject3=600m
 
 * RESET AND LOGIC

@@ -4,7 +4,7 @@ ginger-peak transfer: held level at out against charge from the detector
 .include $ROOT/benches/leakage_check.spice
 .param charge=1
 
-xbench in trigger out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n
 
 * CHARGE AT 2 US, 20 NS LONG

@@ -1,4 +1,4 @@
-.subckt csa in out inject ib vref csa_reset csa_fast vdda vddd vss
+.subckt csa in out inject ib vref csa_reset csa_fast csa_return vdda vddd vss
 
 * BIAS
 xmnb ib ib vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u          $ 10 uA, low density so the sinks need little vds
@@ -73,6 +73,26 @@ xmrb nda out ksr vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xmda nda nda vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ small area, fast recovery
 xmoa in nda vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* OVERLOAD RETURN
+* While the overload comparator is high, 4 nA more is sourced into the input, about 40 mV/us on Cf. The
+* switch sits on the source side, and the clamp ties source to gate while off, so the source node's charge
+* goes to the gate line rather than the input and the device passes nothing while the comparator is low.
+xmxn rxg krb vss vss sg13_hv_nmos w=5u l=2u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u         $ 4 nA from the Krummenacher chain
+xmxd rxg rxg vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxs in rxg rxs vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ small, little channel charge
+xmxon rxs returnb vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxcl rxs return_on rxg vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* The enable is coupled through xcxe, so the return is off at DC. With a DC path, the operating-point search
+* met the comparator high while the bias lines were still collapsed and the return device fully on, and
+* never found the settled state. The sink lets an enable last about 5 ms.
+xcxe csa_return rxe cap_cmim w=8.165u l=8.165u    $ 100 fF
+xmxk rxe krb vss vss sg13_hv_nmos w=0.5u l=25u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ 20 pA
+xmxin returnb rxe vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxip returnb rxe vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmxbn return_on returnb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxbp return_on returnb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * INTEGRATOR TAIL
 * The tail is half the current of xmrb, so the integrator stops while out is
 * well above vref and an event winds up little charge on gc.
@@ -140,7 +160,14 @@ xmdm gc fbi gc vdda sg13_hv_pmos w=0.72u l=1u ng=1 as=0.24p ad=0.24p ps=2.12u pd
 xmc vdda gc in vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ short enough for near 2qI, long enough for the park level
 xcgc gc in cap_cmim w=5.774u l=5.774u    $ 50 fF
 xmcc vss gc vss vss sg13_hv_nmos w=70u l=70u ng=1 as=23.8p ad=23.8p ps=140.7u pd=140.7u      $ MOS capacitor, 21 pF
-xmsu vdda hz gc vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ lifts gc only with out near its rail
+
+* The lift waits while the overload return is on. A large event at fast_hot otherwise lifted gc by 28 mV
+* while out sat at its ceiling, and once the return stopped the extra compensation current drove out to its
+* lower rail, where the integrator needs milliseconds to bring it back. The switch is wide so that it adds
+* little in series while the operating point is searched; narrower ones and other placements made ngspice
+* lose the operating point at slow_cold.
+xmsu vdda hz nsu vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ lifts gc only with out near its rail
+xmsw nsu returnb gc vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * PARK DURING RESET
 xmprk nprk vpb sprk vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 5 uA, charges 21 pF in reset

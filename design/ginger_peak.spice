@@ -1,9 +1,10 @@
-.subckt ginger_peak in inject ibias vbl vth out atest trigger sample_a sample_b bleed_a bleed_b select_b atest_en
+.subckt ginger_peak in inject ibias vbl vth out atest trigger over sample_a sample_b bleed_a bleed_b select_b atest_en
 + csa_reset csa_fast ptrim0 ptrim1 vdda vddd vss
-xbias ibias vref ib_csa ib_shaper ib_trigger ib_peak ib_buffer vdda vss bias
-xcsa in csa_out inject ib_csa vref csa_reset csa_fast vdda vddd vss csa
+xbias ibias vref vtrip vrelease ib_csa ib_shaper ib_trigger ib_peak ib_buffer ib_overload vdda vss bias
+xcsa in csa_out inject ib_csa vref csa_reset csa_fast csa_return vdda vddd vss csa
 xshaper csa_out shaped ib_shaper vbl ptrim0 ptrim1 vdda vddd vss shaper
 xtrigger csa_out trigger ib_trigger vbl vth vdda vddd vss trigger_comparator
+xoverload csa_out vtrip vrelease ib_overload over csa_return vdda vddd vss overload_comparator
 xpeak shaped held sample_a sample_b bleed_a bleed_b select_b ib_peak vdda vddd vss peak_detector
 xbuffer held out atest atest_en ib_buffer vdda vddd vss output_buffer
 

@@ -47,15 +47,16 @@ read_done                  in    vddd     readout of the shown cell finished, tw
 test_mode                  in    vddd     static test mode
 ptrim0, ptrim1             in    vddd     static peaking-time trim, set once at test
 valid                      out   vddd     a held level is shown at out
-cell                       out   vddd     the cell shown at out (high for cell B)
+read_cell                  out   vddd     the cell shown at out (high for cell B)
 lost                       out   vddd     since the last read, an event found no cell to take it
-pileup                     out   vddd     an event fell on the peak of the cell shown at out
+pileup                     out   vddd     the level shown at out may carry another event's charge
+overload                   out   vddd     the level shown at out was taken while the CSA was beyond its linear range
 vdda                       in    supply   analog supply, 2.7 to 3.6 V
 vddd                       in    supply   logic supply, 1.08 to 1.32 V
 vss                        in    supply   common ground
 =========================  ====  =======  =========================================================
 
-Inside the channel the two cells meet on vddd signals: trigger from the analog cell, and sample_a,
+Inside the channel the two cells meet on vddd signals: trigger and over from the analog cell, and sample_a,
 sample_b, bleed_a, bleed_b, select_b, atest_en, csa_reset and csa_fast from the sequencer. Level shifters
 inside the analog cell take the controls up to vdda.
 
@@ -90,22 +91,50 @@ A normal event runs as follows:
 
 - The trigger comparator fires on the fast stage, and the sequencer puts the active cell into peak mode,
   where its charging device can only raise the hold node.
-- Twenty clock cycles (2.0 us) after the trigger the cell goes to hold, valid is asserted, and the other
-  cell becomes active while it still tracks.
-- out shows the oldest held cell, and cell tells which one it is.
+- Twenty clock cycles (2.0 us) after the trigger edge, 2.3 us after the charge, the cell goes to hold,
+  valid is asserted, and the other cell becomes active while it still tracks.
+- out shows the oldest held cell, and read_cell tells which one it is.
 - The reader samples out and then pulses read_done for at least two clock cycles. That cell returns to
   tracking, and out shows the next held cell if there is one.
 
-An event that arrives while the active cell is in peak mode is not captured on its own. Its charge adds to
-that cell's held level, and the cell keeps a pileup mark, which the pileup pin shows while the cell is at out
-and which clears when the cell is read. An event that finds both cells holding, or the free cell still in its
-2 us of tracking after a read, is not captured and sets lost, which the next read clears. read_done is
-ignored while valid is low.
+Every held level that may be wrong leaves the channel with a flag. pileup and overload belong to the cell,
+are shown while that cell is at out, and clear when it is read. lost covers the events since the last read.
+read_done is ignored while valid is low.
 
-Two events less than about 0.9 us apart give one trigger edge, so the second is held as part of the first
-event's level with no flag. The mean signal current must stay under the Krummenacher return current (72 pA
-in the model's typical fit of run 399e7f4, near 14 kcps of 4.8 fC), or the CSA output climbs to its ceiling and later events give no trigger.
-doc/model_records.rst has the count-rate records.
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - flag
+     - meaning
+     - set when
+   * - pileup
+     - the level shown may carry another event's charge
+     - an edge falls in the cell's peak window (20 cycles from its own edge); an edge comes within 5 cycles
+       (0.5 us) after the cell went to hold, because the new pulse may already have raised it; the cell takes
+       an event whose edge came within 40 cycles (4 us) of the previous edge, because the new pulse rides the
+       tail of the last
+   * - overload
+     - the level shown was taken while the CSA was beyond its linear range, or while its return acted
+     - the overload comparator was high, or fell less than 100 cycles (10 us) before, in any cycle from the
+       cell's edge to its hold
+   * - lost
+     - an event since the last read found no cell able to take it
+     - an edge finds both cells holding, or the free cell within 25 cycles (2.5 us) of its release, while it
+       bleeds back to the baseline
+
+The cycles are those of the 10 MHz clock, counted from the synchronised trigger edge, which comes 0.25 to
+0.35 us after the charge. Two events closer than the trigger's resolving time give one edge and are read as
+one event, with no flag. That merge window is the time the first pulse keeps the trigger high, under 0.9 us
+after 30 fC (the trigger_release row) and less for smaller events.
+
+After an event beyond the CSA's linear range (above about 60 fC, or a pile of smaller ones) the overload
+comparator trips and a 4 nA return brings the CSA output back at about 40 mV/us until it is well inside its
+linear range. Events in that time, and for 10 us after it, carry the overload flag. @RECOVERY@
+
+The mean signal current must stay under the Krummenacher return current, near 14 kcps of 4.8 fC at
+typical. Above it the CSA output climbs step by step until the overload comparator trips, so events are
+flagged rather than read wrong. @RATE@
 
 The peaking-time trim (ptrim1, ptrim0) is chosen once at test at 27 C for each die and then left alone.
 Code 1 centres the typical corner. The shaping bench picks, at each corner, the code that brings the
@@ -118,8 +147,9 @@ With test_mode set, the sequencer uses only cell A, atest_en is asserted and ate
 step on inject then puts charge through the on-chip 50 fF Cinj in place of the detector, 1 fC for each
 20 mV of step. ``make test-mode CORNER=typical`` runs the whole channel on transistors with steps of 2, 15
 and 30 fC and prints the gain and linearity derived from the three readouts (benches/test_mode.py). Because
-Cinj tracks Cf, the test-mode gain moves far less over the corners than the gain for detector charge (the
-rows test_mode_gain, test_mode_cell_a and test_mode_atest below).
+Cinj and Cf are both MIM capacitors and track, so test mode measures the channel behind the Cinj/Cf ratio
+and not its gain for detector charge. The test-mode gain moves far less over the corners than the gain for
+detector charge (the rows test_mode_gain, test_mode_cell_a and test_mode_atest below).
 
 Model
 -----

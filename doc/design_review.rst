@@ -155,14 +155,14 @@ Review of the first cut
      - Seed 3 has no operating point; seeds 13 and 14 fail with vth at 0.67 V.
      - serious
      - Lower offset, so no seed rests inside the hysteresis. Seeds 13 and 14 were the operating-point search
-       caught in the comparator's positive feedback; all 16 converge at 0.67 V with the new comparator
-       (scratch run).
+       caught in the comparator's positive feedback, and the trigger bench starts that search from the idle
+       comparator.
      - ``cell_match`` and ``trigger_one_fc``: every one of 16 seeds has an operating point. Met.
    * - F3
      - Fast stage and comparator offset 6.4 mV rms.
      - serious
      - 4u/8u fast-stage loads with a short output device, 1u/4u comparator loads.
-     - Scratch run over 16 seeds: 1.26 mV rms about a mean of -2.05 mV. ``trigger_one_fc`` met.
+     - ``trigger_one_fc`` over 16 seeds: every seed fires on 1 fC and rests low. Met.
    * - F4
      - ENC 238.7 e- at typical and 249.6 e- at fast_hot.
      - serious
@@ -177,7 +177,7 @@ Review of the first cut
      - Shaper baseline spread 21 mV sigma over seeds, near the hold OTA's range at slow_cold.
      - serious
      - 4u/4u shaper amplifier loads.
-     - Cell A's held level spread 9.2 mV sigma over 16 seeds (scratch run); ``cell_match`` met.
+     - @F6@
 
 Review of the revised plan
 --------------------------
@@ -217,3 +217,133 @@ Review of the revised plan
      - serious
      - A level shifter a bit, switches driven from vdda at the amplifiers' virtual grounds.
      - The shaping bench steps all four codes at every corner (0.781 to 1.284 us at 27 C). Met.
+
+Review of the built channel
+---------------------------
+
+The channel as signed off was read again with single-bench runs, its sequencer bench run on patched copies
+and its drawn peak detector measured. H5 and H8 to H12 belong to later work (the second peaking time and
+the layout of both blocks as tiles), and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - H1
+     - An event in the last 0.3 us of a cell's peak window raises that cell's level, while its edge comes
+       after the hold and goes to the other cell with no flag.
+     - serious
+     - HOLD_GUARD: an edge within 5 cycles after a hold sets pileup on the cell that held.
+     - @H1@
+   * - H2
+     - An event 2.3 to 3.5 us after another rides its tail with no flag.
+     - serious
+     - QUIET: an edge within 40 cycles of the previous edge sets pileup on the cell that takes it.
+     - @H2@
+   * - H3
+     - The sequencer bench takes its expectations from the sequencer's outputs, so a sequencer that raises
+       lost on every edge passes both sequencer rows.
+     - serious
+     - The bench predicts every outcome from the event times and the timing constants alone, and fails on a
+       flag without cause. A row reads the directed test's failures.
+     - @H3@
+   * - H4
+     - At slow_cold, after 100 fC the CSA stays outside its linear range for hundreds of microseconds, and
+       15 fC 170 us later reads 34% low with no flag.
+     - serious
+     - Overload comparator on the CSA output and an overload bit on the cell; an extra return current that
+       flows only while the comparator is high.
+     - @H4@
+   * - H5
+     - The trim's nominal sits at code 1 of 0 to 3, so the crossings used both ends.
+     - minor
+     - Three bits with the nominal at mid-code, with the second peaking time.
+     - Later work: the trim is rebuilt with the 2 us mode.
+   * - H6
+     - The fast stage carries 0.743 mV rms against 1.45 to 1.76 mV of hysteresis, and every transient
+       bench is noiseless.
+     - serious
+     - A bench with seeded noise of the size that .noise gives at the comparator input, and events near
+       threshold.
+     - @H6@
+   * - H7
+     - test_mode_gain reads 20.63 to 20.70 mV/fC while the gain for detector charge spreads 18.51 to 22.47.
+     - minor
+     - The row's text and the datasheet say that test mode measures the channel behind the Cinj/Cf ratio.
+     - ``test_mode_gain``'s text; the datasheet's Test mode section.
+   * - H8
+     - Each hold capacitor's top plate lies bare at the block's edge.
+     - serious
+     - TopMetal2 shield on vss with a keep-out.
+     - Later work, with the tiles.
+   * - H9
+     - Every layer is far below the kit's minimum density and no nofill is drawn.
+     - serious
+     - Nofill over hold nodes, capacitors and pairs, and the block's own symmetric fill.
+     - Later work, with the tiles.
+   * - H10
+     - Pins and supplies were drawn for LVS only.
+     - serious
+     - Rails with straps, edge pins, a separate return for the shifters, a LEF abstract.
+     - Later work, with the tiles.
+   * - H11
+     - The pending ENC stretch row calls 150 e- out of reach while its own floor is under 150.
+     - minor
+     - A passive pole after shaper stage 2, with the noise bench at the code in use.
+     - Later work, with the second peaking time. ``enc_stretch`` stays listed.
+   * - H12
+     - hold_stability comes from the schematic, while the extracted loop nodes carry 20 to 122 fF.
+     - minor
+     - Stability as plain decks, the hold loop on the extracted block.
+     - Later work, with the second peaking time.
+
+Smaller points from the same review: the datasheet now gives the hold 2.3 us after the charge and names the
+read_cell pin; benches/test_mode.py fails on a negative slope (a test case reads the steps in the wrong
+order); the model reads the pedestal after its read buffer has settled; the figures for F2, F3 and F6 above
+@SMALL@
+
+Review of the plan for flags, the second peaking time and the drawn CSA
+------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - J1
+     - A cell released while holding 30 fC could take an event 0.1 us later and read it high.
+     - serious
+     - RECOVER_CYCLES covers the bleed from the largest held level plus the trigger's latency, in test mode
+       too.
+     - @J1@
+   * - J2
+     - A return path that acts above the overload level by a device's knee still conducts inside the linear
+       range; one that stops at the level leaves the CSA there for Is.
+     - serious
+     - The extra return current is switched by the overload comparator, whose wide hysteresis lets it run
+       until the CSA is well inside its linear range; events up to 10 us after it stops are marked overloaded.
+     - @J2@
+   * - J3
+     - ptime and the trim would miss a new passive pole's capacitor.
+     - serious
+     - Every time-setting capacitor gets its ptime and trim shares.
+     - Later work, with the second peaking time.
+   * - J4
+     - The additions are not budgeted in CI time.
+     - minor
+     - Each bench's minutes measured first; sweeps on the model.
+     - @J4@
+   * - J5
+     - 15 fC on +0.5 V of piled charge reaches +0.64 V, over a 0.6 V level, so a right read is flagged.
+     - minor
+     - The level follows the CSA baseline at about +0.65 V, and the comparator being high is the flag's cause.
+     - @J5@

@@ -333,3 +333,42 @@ rested 8.8 mV from the threshold and fired on 1 fC, so the comparator was not bi
 operating-point search was caught in its positive-feedback loop. The trigger bench now starts the search
 from the idle comparator with a nodeset of its decision node at 0 V, and all 16 seeds at that crossing
 converge with no fault (see the crossed-corner record).
+
+Released cell still high at the end of its recovery
+---------------------------------------------------
+
+A released cell tracks for RECOVER_CYCLES before it may take an event, and that time must cover its bleed
+from the largest level it can hold. The recover bench (``signoff sim ... recover`` on the working tree over
+commit b6fe976) held 1.61 V above the baseline at typical and took 1.81 us to come back within 1 mV, 1.66 us
+at fast_hot from 1.61 V and 1.21 us at slow_cold from 1.07 V, the most that cell holds there. With the
+trigger's latency of up to 0.35 us, an event taken after 20 cycles (2.0 us) could have found the cell
+0.16 us short of the baseline. RECOVER_CYCLES is now 25 (2.5 us), and the recover bench is an own row.
+
+Trigger-noise bench with its noise in the wrong band
+----------------------------------------------------
+
+The first trigger-noise bench injected a seeded current at the CSA input, sized so that the comparator input
+carried the 743 uV rms that .noise gives. The CSA integrates a current and the fast stage differentiates the
+result, so most of that rms lay far below the fast stage's band: a 1.65 us stretch carried only 360 uV, and
+events met a slowly wandering threshold. The noise is now a seeded voltage through 50 fF to the input, as
+series noise would be, and the stretch carries 700 uV. The first such source stepped the voltage at once,
+which drove an impulse into the input and stopped a seed's transient with a timestep too small. The source
+now reaches the capacitor through 100 kohm, so each step has a 5 ns edge.
+
+Trigger that misses 0.6 fC
+--------------------------
+
+With the threshold 11 mV below vbl, a 0.6 fC event gave no trigger edge even without noise (scratch runs of
+the trigger bench with 0.6 fC on the working tree over commit b6fe976). At typical the fast stage fell
+12.7 mV from a rest 10.3 mV above the threshold, only 2.4 mV past it at the peak of a pulse with 80 ns time
+constants. At slow_cold the fast stage gives 19.2 mV/fC, so 0.6 fC passes the threshold by 1.2 mV. Three
+attempts are recorded in the pending list:
+
+- as built (10 uA comparator tail, 10 uA output stage, 0.1 uA hysteresis): no edge at typical;
+- tail doubled and the hysteresis current raised to 0.15 uA to keep 1.45 to 1.65 mV of hysteresis: no
+  edge at any corner;
+- tail and output stage both doubled: an edge at typical (149 ns) and fast_hot (101 ns), none at slow_cold,
+  and the hysteresis fell to 0.89 mV at fast_hot.
+
+The cause is the threshold against the fast stage's gain at slow_cold, which puts 11 mV at 0.57 fC there,
+not the comparator's speed or its noise, so the comparator was left as built.

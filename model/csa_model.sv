@@ -1,4 +1,4 @@
-// Charge-sensitive amplifier with Krummenacher return, output ceiling and reset.
+// Charge-sensitive amplifier with Krummenacher return, switched overload return, output ceiling and reset.
 `timescale 1ns / 1ps
 module csa_model #(
     parameter real step_ns = 5.0,
@@ -7,6 +7,7 @@ module csa_model #(
     parameter real rise_ns = 5.0,            // output lag behind the integrated charge
     parameter real return_tau_us = 88.0,     // small-excursion return
     parameter real return_slew_v_per_us = 0.72e-3,  // Is/Cf
+    parameter real overload_slew_v_per_us = 40e-3,  // extra return current on Cf while over is high
     parameter real fast_factor = 100.0,      // Krummenacher speed-up while csa_fast is high
     parameter real ceiling_v = 1.6,          // above baseline
     parameter real baseline_v = 0.334
@@ -16,6 +17,7 @@ module csa_model #(
     input real v_inject,
     input logic csa_reset,
     input logic csa_fast,
+    input logic over,
     output real out
 );
     localparam real dt = step_ns * 1e-9;
@@ -48,6 +50,10 @@ module csa_model #(
         tau = return_tau_us * 1e-6 / (csa_fast ? fast_factor : 1.0);
         linear_v = slew * tau;
         excursion = excursion - slew * dt * $tanh(excursion / linear_v);
+
+        // OVERLOAD RETURN
+        // The overload comparator switches a further constant current onto the input.
+        if (over) excursion = excursion - overload_slew_v_per_us * 1e6 * dt;
 
         // OUTPUT
         if (csa_reset) begin

@@ -62,6 +62,11 @@ class TestModeReadout(unittest.TestCase):
         with self.assertRaises(test_mode.ReadoutError):
             analyse("no_such_file.dat", [2, 15, 30])
 
+    def test_negative_slope(self):
+        # the steps read in the wrong order: 600 mV for 2 fC and 40 mV for 30 fC
+        with self.assertRaises(test_mode.ReadoutError):
+            analyse("test_mode_line.dat", [30, 15, 2])
+
     def test_one_charge_only(self):
         with self.assertRaises(test_mode.ReadoutError):
             analyse("test_mode_line.dat", [15, 15, 15])

@@ -12,8 +12,10 @@ from 2.7 to 3.6 V (analog) and 1.08 to 1.32 V (logic), from -20 to 85 C.
  detector ----> CSA ------> shaper (CR-RC, RC) ------> peak detector ------> output buffer --> out
  (bench model)  (Cf, Krummenacher,                     (cell A, cell B,   |                  +--> atest
                  reset, fast mode)                      buffered mux)     |
-                 |                                          ^             |
-                 +--> trigger comparator (fast CR-RC) --> sequencer (vddd) 
+                 |  ^                                       ^             |
+                 |  +-- return while over                   |             |
+                 +--> trigger comparator (fast CR-RC) --> sequencer (vddd): valid, read_cell,
+                 +--> overload comparator -------------->   pileup, overload, lost
 ```
 
 ## Blocks
@@ -22,16 +24,18 @@ Each block is one hand-written SPICE subcircuit in design/, and ginger_peak.spic
 
 | cell | what it holds |
 |---|---|
-| bias | mirrors of the 10 uA master current into one 10 uA current for each block, and the CSA reference vref (0.33 V at typical) |
-| csa | NMOS-input folded cascode (input device 400u/1u) with its PMOS cascode gate referred to vdda and a follower inside the loop, Cf = 100 fF, Cinj = 50 fF, bias lines filtered at 20 us or less and bypassed in fast mode, Krummenacher leakage network with its integrator, reset switch and fast-settle mode |
+| bias | mirrors of the 10 uA master current into one current for each block, the CSA reference vref (0.33 V at typical), and the overload comparator's trip and release taps on a string of vref's resistor |
+| csa | NMOS-input folded cascode (input device 400u/1u) with its PMOS cascode gate referred to vdda and a follower inside the loop, Cf = 100 fF, Cinj = 50 fF, bias lines filtered at 20 us or less and bypassed in fast mode, Krummenacher leakage network with its integrator, reset switch and fast-settle mode, and a 4 nA return into the input that acts only while the overload comparator is high |
 | shaper | stage 1 Rd and Cd into R1 parallel C1 (gain 3), stage 2 R2 into R3 parallel C3, 4u/4u amplifier loads, and a 2-bit peaking trim (ptrim0, ptrim1) that switches 4% and 8% shares of Cd, C1 and C3 at the amplifiers' virtual grounds |
 | trigger_comparator | fast CR-RC stage (0.08 us, gain 6) on the CSA output with 4u/8u mirror loads and a short output device, comparator with 1u/4u loads and hysteresis of 1.45 to 1.76 mV, output on vddd |
+| overload_comparator | slow comparator on the CSA output whose reference switches between the trip tap (the CSA above its linear range) and the release tap (well back inside it), outputs on vddd for the sequencer and on vdda for the CSA's return |
 | peak_detector | two hold_cell instances (OTA, one-way charging device with a tail cut, 2 pF hold capacitor, guarded hold switch, bleed, read buffer), mux of the buffered outputs, level shifters; drawn in layout/peak_detector.tcl |
 | output_buffer | PMOS source follower with its n-well on its source, and the atest switch |
 | level_shifter | vddd to vdda shifter used by csa, shaper, peak_detector and output_buffer |
 
 rtl/sequencer.sv is the sequencer (10 MHz). It holds the CSA in reset and fast mode after rst_n, steers
-events to the cells in turn, shows the oldest held cell, and sets pileup and lost.
+events to the cells in turn, shows the oldest held cell, and marks each held level that may be wrong
+(pileup, overload, lost).
 
 ## Ports
 
@@ -44,6 +48,7 @@ events to the cells in turn, shows the oldest held cell, and sets pileup and los
 | vth | in | trigger threshold, 11 mV under vbl for 0.5 fC |
 | out, atest | out | held level, and its copy on the test pad while atest_en is high |
 | trigger | out | fast stage over threshold (vddd logic) |
+| over | out | CSA output above its linear range, from its trip until its release (vddd logic) |
 | sample_a, sample_b, bleed_a, bleed_b, select_b, atest_en, csa_reset, csa_fast | in | controls from the sequencer (vddd logic) |
 | ptrim0, ptrim1 | in | static peaking-time trim (vddd logic), set once at test at 27 C; code 1 centres the typical corner |
 | vdda, vddd, vss | supply | 2.7 to 3.6 V, 1.08 to 1.32 V, ground |
@@ -156,11 +161,12 @@ on its own 5 ns step in Icarus.
 | trigger_model | inverting CR-RC of gain k on the CSA output, comparator against vth with a release level and a delay | k 6.0, 100.6 ns, delay 39 ns |
 | hold_cell_model | track (first-order lag, falling at the 1 V/us bleed), peak (rise only, with a peak-mode gain), hold (pedestal at the falling edge of sample, then droop) | lag 46 ns, gain 1.0156, offset -2.3 mV |
 | output_buffer_model | out = a held + b; atest = out while atest_en | a 0.9955, b 0.696 V |
+| overload_comparator_model | over rises a delay after the excursion passes the trip level and falls a delay after it passes the release level; while over is high the CSA returns at an extra slope | trip +0.672 V, release +0.359 V, delay 118 ns, return 38.3 mV/us (on the working tree over b6fe976, as doc/model_records.rst names) |
 
 The model bench (benches/model.tcl, the bench `model`) makes its own block simulations at the corner being
-judged, with the extracted peak detector: the channel's front end with 3, 30 and 150 fC for the CSA,
-shaper and trigger, and the peak detector with the output buffer driven through 1 kohm by a ramp and a
-shaped pulse. It fits the parameters from them, runs the model, simulates the transistor channel for
+judged, with the extracted peak detector: the channel's front end with 3, 30 and 150 fC and a 6 nA ramp
+into the input for the CSA, shaper, trigger and overload comparator, and the peak detector with the output buffer driven through 1 kohm by a ramp and a
+shaped pulse, with the pedestal read once the read buffer has settled. It fits the parameters from them, runs the model, simulates the transistor channel for
 20 fC with the transfer bench's controls, and prints agreement_pct and the model's own gain. No parameter
 comes from the 20 fC channel run. The model's trigger release level holds the comparator's slower release
 as well as its hysteresis, so the hysteresis row and bench, not the model, judge the comparator. The
@@ -171,22 +177,44 @@ agreement_pct = 0.637 and gain_mv_per_fc = 20.263 at typical, and CI's runs prin
 
 rtl/sequencer.sv runs on vddd at 10 MHz. After rst_n rises it holds csa_reset for 10 us and csa_fast for
 50 us, and takes events from 250 us. A trigger edge puts the active cell into peak mode, and 20 cycles later
-it holds, valid rises and the other cell becomes active. The mux shows the oldest held cell, and a read_done
-of two cycles or more returns it to tracking for 20 cycles. pileup shows whether an event fell on the peak
-of the cell on the mux, and lost whether an event found no cell since the previous read. With test_mode set
-only cell A is used and atest follows out.
+(2.3 us after the charge) it holds, valid rises and the other cell becomes active. The mux shows the oldest
+held cell, and a read_done of two cycles or more returns it to tracking for 25 cycles. The trigger, the
+overload comparator's output and read_done each pass a two-flop synchroniser. With test_mode set only cell
+A is used and atest follows out.
 
-- tests/sequencer_test.sv is the directed Icarus test of the logic alone, with the reset test that fails on
-  any unknown output (`make sequencer-test`).
-- benches/sequencer_bench.sv is the self-checking bench around the channel model (`make sequencer-bench`):
-  the design-review sequences, test mode, a reset during a peak and during a hold, stray read_done pulses,
-  and three seeded random streams. A second model instance with ideal controls gives the expected gain.
-  Each event must be read in order at the level that the sum of the CR-RC2 pulses gives, within 3 mV plus
-  2 %, or be flagged pileup or lost, and no readout may come from a cell that holds no event or carry the
-  wrong flag. It prints failures.
+- tests/sequencer_test.sv is the directed Icarus test of the logic alone (`make sequencer-test`): each flag
+  window on both sides of its boundary, reads around an edge, test mode, overload cases, and the reset test
+  that fails on any unknown output. The row sequencer_directed reads its failures.
+- benches/sequencer_bench.sv is the self-checking bench around the channel model (`make sequencer-bench`).
+  It predicts every outcome (which cell takes each event, whether it is piled, overloaded or lost, and when
+  each read happens) from the event times and the timing constants alone, never from the sequencer's
+  outputs, so it fails on a flag raised without cause as well as on one missed. An unflagged readout must
+  lie within 12 mV (2% of 600 mV) of its isolated level. It runs the design-review sequences, test mode,
+  resets during a peak and a hold, stray read_done pulses, overloads, and seeded random streams that cross
+  every window with unequal charges.
 - flow/ takes the sequencer through the kit's stock OpenROAD flow (`make flow`, or the bench `flow`): slow
-  and fast corners, a 5 % derate in the SDC, and the clock-tree and track settings that the kit needs. The
-  flow's outputs stay in build/flow.
+  and fast corners, a 5 % derate in the SDC, and the clock-tree and track settings of flow/config.mk and
+  flow/tracks.tcl. The track pitches are the project's choice for routing time, and flow/tracks.tcl says
+  what the kit's own pitches gave. The flow's outputs stay in build/flow.
+
+## Event flags
+
+The channel never shows a level that may be wrong without a flag. pileup and overload belong to the cell
+that holds the level, are shown while that cell is on the mux, and clear when it is read. lost covers the
+events since the last read. The windows are parameters of rtl/sequencer.sv, counted in 100 ns clock cycles
+from the synchronised trigger edge, which comes 0.25 to 0.35 us after the charge.
+
+| flag | meaning | set when |
+|---|---|---|
+| pileup | the level shown may carry another event's charge | an edge falls in the cell's peak window (PEAK_CYCLES, 20); an edge comes within HOLD_GUARD_CYCLES (5) after the cell went to hold, because the new pulse may already have raised it; the cell takes an event whose edge came within QUIET_CYCLES (40, 4 us) of the previous edge, because the new pulse rides the tail of the last |
+| overload | the level shown was taken while the CSA was beyond its linear range, or while its return path acted | the overload comparator was high, or fell less than OVER_TAIL_CYCLES (100, 10 us) before, in any cycle from the cell's edge to its hold |
+| lost | an event since the last read found no cell able to take it | an edge finds both cells holding, or the free cell within RECOVER_CYCLES (25, 2.5 us) of its release, while it bleeds back to the baseline |
+
+Two events closer than the trigger's resolving time give one edge and are read as one event, with no flag.
+That merge window is the time the first pulse keeps the trigger high: under 0.9 us after 30 fC (the
+trigger_release row), less for smaller events.
+
+@RATE@
 
 ## Test mode
 
@@ -214,8 +242,9 @@ make test     # the own tests, then signoff run on each configuration in signoff
 CORNER=slow_cold` runs one bench at one corner. The benches are plain ngspice decks in benches/, around the
 fixture in benches/fixture.spice (supplies, references, the detector model, the trim pins and the pad
 loads). Outside CI, `make crossed` runs each block's shortest bench at the crossed corners, `make
-noise-breakdown CORNER=typical` prints the per-device noise table, and `make model-transfer` and `make
-model-rate` make the long records on the model that doc/model_records.rst keeps.
+noise-breakdown CORNER=typical` prints the per-device noise table, and `make model-transfer`, `make
+model-pairs`, `make model-recovery` and `make model-rate` make the long records on the model that
+doc/model_records.rst keeps.
 
 `make datasheet RUN=build/signoff/ginger_peak RUN_NAME="..."` writes the results table above, the tables of
 doc/datasheet.rst and its plots from a finished `signoff run` on each configuration (BLOCK_RUN defaults to
