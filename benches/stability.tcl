@@ -49,7 +49,7 @@ set states {
 
 set figures {csa shaper hold leakage_loop trigger}
 set points_per_decade 20
-set design_files {bias shaper trigger_comparator peak_detector output_buffer level_shifter ginger_peak}
+set design_files {bias shaper trigger_comparator overload_comparator peak_detector output_buffer level_shifter ginger_peak}
 
 # LOOP TABLE AND MARGIN
 

@@ -161,13 +161,10 @@ xmc vdda gc in vss sg13_hv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=
 xcgc gc in cap_cmim w=5.774u l=5.774u    $ 50 fF
 xmcc vss gc vss vss sg13_hv_nmos w=70u l=70u ng=1 as=23.8p ad=23.8p ps=140.7u pd=140.7u      $ MOS capacitor, 21 pF
 
-* The lift waits while the overload return is on. A large event at fast_hot otherwise lifted gc by 28 mV
-* while out sat at its ceiling, and once the return stopped the extra compensation current drove out to its
-* lower rail, where the integrator needs milliseconds to bring it back. The switch is wide so that it adds
-* little in series while the operating point is searched; narrower ones and other placements made ngspice
-* lose the operating point at slow_cold.
-xmsu vdda hz nsu vss sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ lifts gc only with out near its rail
-xmsw nsu returnb gc vss sg13_hv_nmos w=20u l=0.45u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* The lift is long and weak. At 20 um it lifted gc by 28 mV while a large event held out at its ceiling at
+* fast_hot, and once the overload return stopped, the extra compensation current drove out to its lower rail,
+* where the integrator needs milliseconds to bring it back.
+xmsu vdda hz gc vss sg13_hv_nmos w=0.5u l=200u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ lifts gc only with out near its rail
 
 * PARK DURING RESET
 xmprk nprk vpb sprk vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ 5 uA, charges 21 pF in reset

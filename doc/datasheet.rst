@@ -130,11 +130,18 @@ after 30 fC (the trigger_release row) and less for smaller events.
 
 After an event beyond the CSA's linear range (above about 60 fC, or a pile of smaller ones) the overload
 comparator trips and a 4 nA return brings the CSA output back at about 40 mV/us until it is well inside its
-linear range. Events in that time, and for 10 us after it, carry the overload flag. @RECOVERY@
+linear range. Events in that time, and for 10 us after it, carry the overload flag. In the overload bench 15 fC read unflagged and right from 40 us after 100 fC at typical and fast_hot
+(the clean-clone run of commit e1f0d5e), against a goal of 100 us.
 
 The mean signal current must stay under the Krummenacher return current, near 14 kcps of 4.8 fC at
 typical. Above it the CSA output climbs step by step until the overload comparator trips, so events are
-flagged rather than read wrong. @RATE@
+flagged rather than read wrong.
+
+From the model (``make model-rate``, doc/model_records.rst), 90 % of 4.8 fC events with Poisson arrivals
+are read alone and unflagged up to 14.8 kcps, and from one to five times that rate no event is read wrong
+without a flag or lost without lost. While the overload return acts, the trigger's fast stage sits about
+23 mV further from its threshold, so events under about 1.7 fC give no edge then (on the model) and are
+neither read nor counted as lost.
 
 The peaking-time trim (ptrim1, ptrim0) is chosen once at test at 27 C for each die and then left alone.
 Code 1 centres the typical corner. The shaping bench picks, at each corner, the code that brings the

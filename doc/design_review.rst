@@ -177,7 +177,7 @@ Review of the first cut
      - Shaper baseline spread 21 mV sigma over seeds, near the hold OTA's range at slow_cold.
      - serious
      - 4u/4u shaper amplifier loads.
-     - @F6@
+     - Cell A's held level spread 11.3 mV sigma over the 16 seeds of the match bench in the clean-clone run of commit e1f0d5e; ``cell_match`` 2.93 mV worst there. Met.
 
 Review of the revised plan
 --------------------------
@@ -239,26 +239,26 @@ the layout of both blocks as tiles), and the table says so.
        after the hold and goes to the other cell with no flag.
      - serious
      - HOLD_GUARD: an edge within 5 cycles after a hold sets pileup on the cell that held.
-     - @H1@
+     - Directed test cases at g = 4 and 5 cycles after the hold (``sequencer_directed``: 0 failures). On transistors with the logic, own row ``flags_spacing``: small-first pairs 2.1 and 2.4 us apart flag the first cell, and 2.6 us apart read it unflagged and right; no silent error at typical and fast_hot in the clean-clone run of commit e1f0d5e, while its slow_cold run passed signoff's 30 minute limit there (a longer scratch deck on the working tree over b6fe976 gave no silent error at slow_cold). The model's pairs record in doc/model_records.rst shows no silent error from 0.2 to 8 us.
    * - H2
      - An event 2.3 to 3.5 us after another rides its tail with no flag.
      - serious
      - QUIET: an edge within 40 cycles of the previous edge sets pileup on the cell that takes it.
-     - @H2@
+     - Directed test cases at 39 and 40 cycles, also after a piled or lost edge. On transistors ``flags_spacing``: 5 fC 3.9 us after 20 fC is flagged, 4.1 us after it reads unflagged and right; largest unflagged error on the model 0.42% of full scale.
    * - H3
      - The sequencer bench takes its expectations from the sequencer's outputs, so a sequencer that raises
        lost on every edge passes both sequencer rows.
      - serious
      - The bench predicts every outcome from the event times and the timing constants alone, and fails on a
        flag without cause. A row reads the directed test's failures.
-     - @H3@
+     - benches/sequencer_bench.sv rewritten: 0 failures on the design; on patched copies a sequencer that raises lost on every edge gave 100 failures, the planted QUIET fault 28 and the peak window fault 613. The planted fault quiet_from_hold is a [[fault]] on ``sequencer_bench``, and ``sequencer_directed`` reads the directed test's failures (0).
    * - H4
      - At slow_cold, after 100 fC the CSA stays outside its linear range for hundreds of microseconds, and
        15 fC 170 us later reads 34% low with no flag.
      - serious
      - Overload comparator on the CSA output and an overload bit on the cell; an extra return current that
        flows only while the comparator is high.
-     - @H4@
+     - Own row ``flags_overload`` (events 10 to 400 us after 100 fC): no silent error and recovery in 40 us at typical and fast_hot in the clean-clone run of commit e1f0d5e; its slow_cold run passed signoff's 30 minute limit there, so that corner is not yet shown.
    * - H5
      - The trim's nominal sits at code 1 of 0 to 3, so the crossings used both ends.
      - minor
@@ -270,7 +270,7 @@ the layout of both blocks as tiles), and the table says so.
      - serious
      - A bench with seeded noise of the size that .noise gives at the comparator input, and events near
        threshold.
-     - @H6@
+     - Own rows ``trigger_noise_1fc`` and ``trigger_noise_near_threshold``. 1 fC gave one edge per event at every corner in a scratch run on the working tree over b6fe976 and at fast_hot in the clean-clone run of commit e1f0d5e, where the typical run stopped with a timestep too small. 0.6 fC gives no edge without noise and at most one of six with it, so that row stands in the pending list with three recorded attempts and doc/failures.rst.
    * - H7
      - test_mode_gain reads 20.63 to 20.70 mV/fC while the gain for detector charge spreads 18.51 to 22.47.
      - minor
@@ -305,7 +305,7 @@ the layout of both blocks as tiles), and the table says so.
 Smaller points from the same review: the datasheet now gives the hold 2.3 us after the charge and names the
 read_cell pin; benches/test_mode.py fails on a negative slope (a test case reads the steps in the wrong
 order); the model reads the pedestal after its read buffer has settled; the figures for F2, F3 and F6 above
-@SMALL@
+were dropped where no run could be named and now come from the sign-off run; flow/tracks.tcl says why the project's track pitches stand (with the kit's own, the flow routed clean but took 22.6 minutes instead of 3.5).
 
 Review of the plan for flags, the second peaking time and the drawn CSA
 ------------------------------------------------------------------------
@@ -324,14 +324,14 @@ Review of the plan for flags, the second peaking time and the drawn CSA
      - serious
      - RECOVER_CYCLES covers the bleed from the largest held level plus the trigger's latency, in test mode
        too.
-     - @J1@
+     - RECOVER_CYCLES raised to 25 after the recover bench found 1.81 us of bleed from 1.61 V at typical. Own row ``recover_settle`` against 2.15 us: 1.81 us at typical, 1.21 us at slow_cold (1.07 V held) and 1.66 us at fast_hot in the clean-clone run of commit e1f0d5e. Directed cases at 24 and 25 cycles, also in test mode.
    * - J2
      - A return path that acts above the overload level by a device's knee still conducts inside the linear
        range; one that stops at the level leaves the CSA there for Is.
      - serious
      - The extra return current is switched by the overload comparator, whose wide hysteresis lets it run
        until the CSA is well inside its linear range; events up to 10 us after it stops are marked overloaded.
-     - @J2@
+     - The return (4 nA, about 40 mV/us) runs only while the comparator is high, from its trip to its release, and ``flags_overload`` holds events after 100 fC to 12 mV or a flag (shown at typical and fast_hot so far).
    * - J3
      - ptime and the trim would miss a new passive pole's capacitor.
      - serious
@@ -341,9 +341,11 @@ Review of the plan for flags, the second peaking time and the drawn CSA
      - The additions are not budgeted in CI time.
      - minor
      - Each bench's minutes measured first; sweeps on the model.
-     - @J4@
+     - Each new bench was timed alone before it went in, and the longest now start first. Not met yet: the
+       clean-clone run of commit e1f0d5e spent 53.5 minutes in its spec step on a machine shared with other
+       simulations, and the overload and spacing decks at slow_cold passed signoff's 30 minute limit there.
    * - J5
      - 15 fC on +0.5 V of piled charge reaches +0.64 V, over a 0.6 V level, so a right read is flagged.
      - minor
      - The level follows the CSA baseline at about +0.65 V, and the comparator being high is the flag's cause.
-     - @J5@
+     - The trip and release taps hang from vref on a string of its own resistor. On the model's typical fit the trip is +0.672 V and the release +0.359 V. ``csa_headroom`` 152.0 mV worst at slow_cold in the clean-clone run of commit e1f0d5e.

@@ -372,3 +372,16 @@ attempts are recorded in the pending list:
 
 The cause is the threshold against the fast stage's gain at slow_cold, which puts 11 mV at 0.57 fC there,
 not the comparator's speed or its noise, so the comparator was left as built.
+
+Timestep stops with the overload comparator in the channel
+----------------------------------------------------------
+
+In the clean-clone run of commit e1f0d5e two benches that passed before stopped with a timestep too small:
+the startup bench at fast_hot, 30 us after the supplies rise (at the detector's leakage diode), and the
+hysteresis bench at slow_cold, at 57.6 us as the trigger comparator trips on its slow ramp (at vdda). Both
+reran the same way on their own. Earlier, while the return path's enable was still coupled at DC, the
+operating-point search met the comparator high with the bias lines collapsed and never found the settled
+state; the enable is now coupled through 100 fF, which cured that but not these stops. The cause is not yet
+found, so startup and trigger_hysteresis stand in the pending list with the figures of the corners that
+ran. A trial with ``.options rshunt=1e15`` in both decks was started and is recorded in the pending list only
+if it finished.

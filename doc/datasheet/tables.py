@@ -121,6 +121,7 @@ def read_values(path):
 LOGIC_SOURCES = {
     "sequencer.unknown_outputs": "RTL",
     "sequencer.failures": "RTL and model",
+    "sequencer.directed_failures": "RTL",
     "flow.route_violations": "routed layout",
     "flow.setup_slack_ns": "routed layout",
     "flow.hold_slack_ns": "routed layout",

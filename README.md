@@ -131,6 +131,28 @@ both configurations, with every planted fault caught (3 of 3 in the channel, 1 o
 Its spec/values.csv files equal those of run 399e7f4 line for line. It took 24 minutes on 8 cores, 148
 core-minutes in all.
 
+The table above is that of the channel before its event flags. The event flags are built but not yet
+signed off. The clean-clone run of commit e1f0d5e (`.ci/run`, on 8 cores shared with other simulations)
+failed its spec step after 53.5 minutes, and these are its new rows:
+
+| row | limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| flags_overload | at most 0 | 0 | no figure (past the 30 minute run limit) | 0 |
+| overload_recovery (goal) | at most 100 us | 40 us | no figure | 40 us |
+| flags_spacing | at most 0 | 0 | no figure (past the 30 minute run limit) | 0 |
+| recover_settle | at most 2.15 us | 1.81 us | 1.21 us | 1.66 us |
+| trigger_noise_1fc | at most 0 | no figure (timestep too small) | no figure | 0 |
+| trigger_noise_near_threshold | at most 0 | no figure | no figure | 5 (pending) |
+| sequencer_directed | at most 0 | 0 | | |
+| sequencer_bench | at most 0 | 0 | | |
+| model_agreement | at most 2 % | 0.619 % | | |
+| power | at most 2.5 mW | 2.380 mW | | |
+
+The same run gave no figure for peaking_time at slow_cold, startup at fast_hot and trigger_hysteresis at
+slow_cold (ngspice stopped with a timestep too small), nor for the stability rows, whose bench did not yet
+include the overload comparator's netlist. doc/failures.rst has the notes, and signoff/pending the rows
+that stay open.
+
 Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from .noise at
 the shaper output, broken down by device in doc/noise.rst. The crossings of process, supply, temperature and passives that the locked
@@ -214,7 +236,11 @@ Two events closer than the trigger's resolving time give one edge and are read a
 That merge window is the time the first pulse keeps the trigger high: under 0.9 us after 30 fC (the
 trigger_release row), less for smaller events.
 
-@RATE@
+With Poisson arrivals of 4.8 fC events, 90 % are read alone and unflagged up to 14.8 kcps, and from one
+to five times that rate no event is read wrong without a flag or lost without lost (`make model-rate` on
+the model's typical fit, doc/model_records.rst). While the overload return acts, the trigger's fast stage
+sits about 23 mV further from its threshold, so events under about 1.7 fC give no edge then (on the model)
+and are neither read nor counted as lost.
 
 ## Test mode
 
