@@ -376,12 +376,19 @@ not the comparator's speed or its noise, so the comparator was left as built.
 Timestep stops with the overload comparator in the channel
 ----------------------------------------------------------
 
-In the clean-clone run of commit e1f0d5e two benches that passed before stopped with a timestep too small:
-the startup bench at fast_hot, 30 us after the supplies rise (at the detector's leakage diode), and the
-hysteresis bench at slow_cold, at 57.6 us as the trigger comparator trips on its slow ramp (at vdda). Both
-reran the same way on their own. Earlier, while the return path's enable was still coupled at DC, the
-operating-point search met the comparator high with the bias lines collapsed and never found the settled
-state; the enable is now coupled through 100 fF, which cured that but not these stops. The cause is not yet
-found, so startup and trigger_hysteresis stand in the pending list with the figures of the corners that
-ran. A trial with ``.options rshunt=1e15`` in both decks was started and is recorded in the pending list only
-if it finished.
+In the clean-clone run of commit e1f0d5e, benches that passed before stopped with a timestep too small:
+shaping at slow_cold (its transient operating point), startup at fast_hot 30 us after the supplies rise,
+hysteresis at slow_cold as the comparator trips on its slow ramp, and trigger_noise at typical. Each stop
+came back when its bench was run again alone. The same run gave no stability figure at all, because the
+stability script builds its decks from a list of design files that lacked overload_comparator.
+
+Earlier, while the return path's enable was coupled at DC, the operating-point search met the comparator
+high with the bias lines collapsed and never found the settled state, so the enable is coupled through
+100 fF with a 20 pA sink. That node and the return device's source are held only by picoamperes, and we
+take them for the cause of the stops, though no run has shown it. The channel's simulations now carry
+``rshunt=1e15`` (3 fA at 3 V on every node, far under every pA current) in the configuration's spice
+options, and the stability script lists the comparator. Single-bench runs on the working tree of commit
+d5cc489 then gave peaking_time 1.137 us at slow_cold, startup 54.1 us at typical (71.3 us at fast_hot with
+the shunt in that deck alone), trigger_hysteresis 1.450 mV at slow_cold, trigger_noise_1fc 0 at typical,
+flags_spacing 0 at fast_hot, and every stability row at typical (csa 78.6 deg, shaper 53.6, hold 71.1,
+leakage loop 78.1, trigger 72.8). The whole sign-off has not been run with the shunt.

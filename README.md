@@ -148,10 +148,12 @@ failed its spec step after 53.5 minutes, and these are its new rows:
 | model_agreement | at most 2 % | 0.619 % | | |
 | power | at most 2.5 mW | 2.380 mW | | |
 
-The same run gave no figure for peaking_time at slow_cold, startup at fast_hot and trigger_hysteresis at
-slow_cold (ngspice stopped with a timestep too small), nor for the stability rows, whose bench did not yet
-include the overload comparator's netlist. doc/failures.rst has the notes, and signoff/pending the rows
-that stay open.
+The same run gave no figure for peaking_time at slow_cold, startup at fast_hot, trigger_hysteresis at
+slow_cold and trigger_noise at typical (ngspice stopped with a timestep too small), nor for the stability
+rows, whose bench did not yet include the overload comparator's netlist. With a 1e15 ohm shunt on every
+node and the stability bench mended, single-bench runs of commit d5cc489 met each of those at the corner
+that had failed. The whole sign-off has not been run since. doc/failures.rst has the notes, and
+signoff/pending the rows that stay open.
 
 Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from .noise at
