@@ -391,4 +391,5 @@ options, and the stability script lists the comparator. Single-bench runs on the
 d5cc489 then gave peaking_time 1.137 us at slow_cold, startup 54.1 us at typical (71.3 us at fast_hot with
 the shunt in that deck alone), trigger_hysteresis 1.450 mV at slow_cold, trigger_noise_1fc 0 at typical,
 flags_spacing 0 at fast_hot, and every stability row at typical (csa 78.6 deg, shaper 53.6, hold 71.1,
-leakage loop 78.1, trigger 72.8). The whole sign-off has not been run with the shunt.
+leakage loop 78.1, trigger 72.8). The whole sign-off has not been run with the shunt. The baseline bench at slow_cold still loses its operating point
+with the shunt, so its stretch row has no figure there and is listed in the pending list.
