@@ -239,7 +239,7 @@ the layout of both blocks as tiles), and the table says so.
        after the hold and goes to the other cell with no flag.
      - serious
      - HOLD_GUARD: an edge within 5 cycles after a hold sets pileup on the cell that held.
-     - Directed test cases at g = 4 and 5 cycles after the hold (``sequencer_directed``: 0 failures). On transistors with the logic, own row ``flags_spacing``: small-first pairs 2.1 and 2.4 us apart flag the first cell, and 2.6 us apart read it unflagged and right; no silent error at typical and fast_hot in the clean-clone run of commit e1f0d5e, while its slow_cold run passed signoff's 30 minute limit there (a longer scratch deck on the working tree over b6fe976 gave no silent error at slow_cold). The model's pairs record in doc/model_records.rst shows no silent error from 0.2 to 8 us.
+     - Directed test cases at g = 4 and 5 cycles after the hold (``sequencer_directed``: 0 failures). On transistors with the logic, own row ``flags_spacing``: small-first pairs 2.1 and 2.4 us apart flag the first cell, and 2.6 us apart read it unflagged and right; no silent error at typical and fast_hot in the clean-clone run of commit e1f0d5e, while its slow_cold run passed signoff's 30 minute limit there; a single-bench run of commit d5cc489 gave no silent error at slow_cold. The model's pairs record in doc/model_records.rst shows no silent error from 0.2 to 8 us.
    * - H2
      - An event 2.3 to 3.5 us after another rides its tail with no flag.
      - serious
@@ -258,7 +258,7 @@ the layout of both blocks as tiles), and the table says so.
      - serious
      - Overload comparator on the CSA output and an overload bit on the cell; an extra return current that
        flows only while the comparator is high.
-     - Own row ``flags_overload`` (events 10 to 400 us after 100 fC): no silent error and recovery in 40 us at typical and fast_hot in the clean-clone run of commit e1f0d5e; its slow_cold run passed signoff's 30 minute limit there, so that corner is not yet shown.
+     - Own row ``flags_overload`` (events 10 to 400 us after 100 fC): no silent error and recovery in 40 us at typical and fast_hot in the clean-clone run of commit e1f0d5e; its slow_cold run passed signoff's 30 minute limit there; a single-bench run of commit d5cc489 gave no silent error and 40 us at slow_cold.
    * - H5
      - The trim's nominal sits at code 1 of 0 to 3, so the crossings used both ends.
      - minor
@@ -331,7 +331,7 @@ Review of the plan for flags, the second peaking time and the drawn CSA
      - serious
      - The extra return current is switched by the overload comparator, whose wide hysteresis lets it run
        until the CSA is well inside its linear range; events up to 10 us after it stops are marked overloaded.
-     - The return (4 nA, about 40 mV/us) runs only while the comparator is high, from its trip to its release, and ``flags_overload`` holds events after 100 fC to 12 mV or a flag (shown at typical and fast_hot so far).
+     - The return (4 nA, about 40 mV/us) runs only while the comparator is high, from its trip to its release, and ``flags_overload`` holds events after 100 fC to 12 mV or a flag (at typical and fast_hot in the clean-clone run, at slow_cold in a single-bench run of commit d5cc489).
    * - J3
      - ptime and the trim would miss a new passive pole's capacitor.
      - serious

@@ -152,7 +152,8 @@ The same run gave no figure for peaking_time at slow_cold, startup at fast_hot, 
 slow_cold and trigger_noise at typical (ngspice stopped with a timestep too small), nor for the stability
 rows, whose bench did not yet include the overload comparator's netlist. With a 1e15 ohm shunt on every
 node and the stability bench mended, single-bench runs of commit d5cc489 met each of those at the corner
-that had failed. The whole sign-off has not been run since. doc/failures.rst has the notes, and
+that had failed, and at slow_cold flags_overload 0 (recovery 40 us) and flags_spacing 0, in about 18 minutes
+each on their own. The whole sign-off has not been run since. doc/failures.rst has the notes, and
 signoff/pending the rows that stay open.
 
 Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
