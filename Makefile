@@ -10,10 +10,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: chain
 
-rtl: $(BUILD)/chain_logic.spice
+rtl: $(BUILD)/chain_logic.spice $(BUILD)/settled_logic.spice
 
 # the sequencer and tester as event-driven gates for the channel benches
-$(BUILD)/chain_logic.spice: benches/logic_netlist.tcl benches/chain_logic.sv benches/tester.sv rtl/sequencer.sv
+$(BUILD)/chain_logic.spice $(BUILD)/settled_logic.spice &: benches/logic_netlist.tcl benches/chain_logic.sv benches/tester.sv rtl/sequencer.sv
 	mkdir -p $(BUILD)
 	yosys -q -c benches/logic_netlist.tcl
 

@@ -2,25 +2,26 @@ ginger-peak chain: four events through the whole channel with the sequencer and 
 .include $ROOT/design/ginger_peak.spice
 .include $ROOT/benches/fixture.spice
 
-xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_held csa_held
 + vdda vddd fixture ileak=1n
 
-* EVENTS: 2 FC AT 260 US, 30 FC AT 270 US, 15 FC AT 275 US, 10 FC AT 285 US
-* The sequencer takes events from 250 us after rst_n rises, once the CSA has settled.
-iq in 0 pwl(0 0 260u 0 260.001u 0.1u 260.02u 0.1u 260.021u 0
-+ 270u 0 270.001u 1.5u 270.02u 1.5u 270.021u 0
-+ 275u 0 275.001u 0.75u 275.02u 0.75u 275.021u 0
-+ 285u 0 285.001u 0.5u 285.02u 0.5u 285.021u 0)
+* EVENTS: 2 FC AT 10 US, 30 FC AT 20 US, 15 FC AT 25 US, 10 FC AT 35 US
+* The channel starts settled, and the sequencer takes events from 5 us after rst_n rises.
+iq in 0 pwl(0 0 10u 0 10.001u 0.1u 10.02u 0.1u 10.021u 0
++ 20u 0 20.001u 1.5u 20.02u 1.5u 20.021u 0
++ 25u 0 25.001u 0.75u 25.02u 0.75u 25.021u 0
++ 35u 0 35.001u 0.5u 35.02u 0.5u 35.021u 0)
 
 * RESET AND LOGIC
 vreset rst_n 0 pwl(0 0 2u 0 2.001u {vddd})
 vtest_mode test_mode 0 0
 .include $ROOT/benches/sequencer_hookup.spice
+.include $ROOT/benches/settled_start.spice
 
 .control
 * The hold nodes carry the extracted peak detector's flat names, so the deck needs its layout
 save out strobe valid cell lost pileup xbench.xdut.xpeak.xcella_hold xbench.xdut.xpeak.xcellb_hold v.xbench.xdetector.vsense#branch
-tran 20n 296u
+tran 20n 46u
 meas tran leakage find i(v.xbench.xdetector.vsense) at=1u
 let leakage_na = leakage * 1e9
 echo "leakage_na = $&leakage_na"

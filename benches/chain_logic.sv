@@ -1,5 +1,11 @@
 // Logic of the channel benches: the sequencer and the slow tester, synthesised for event-driven simulation.
-module chain_logic (
+// Its defaults start the sequencer as the chip does; benches/logic_netlist.tcl also writes settled_logic, with
+// start-up windows of a few cycles, for benches whose channel starts from its settled operating point.
+module chain_logic #(
+    parameter int RESET_CYCLES = 100,
+    parameter int FAST_CYCLES  = 500,
+    parameter int ARM_CYCLES   = 2500
+) (
     input  logic clk,
     input  logic rst_n,
     input  logic trigger,
@@ -23,7 +29,11 @@ module chain_logic (
     output logic tester_read_done
 );
 
-    sequencer sequencer (.*);
+    sequencer #(
+        .RESET_CYCLES (RESET_CYCLES),
+        .FAST_CYCLES  (FAST_CYCLES),
+        .ARM_CYCLES   (ARM_CYCLES)
+    ) sequencer (.*);
 
     tester tester (
         .clk       (clk),
@@ -35,3 +45,4 @@ module chain_logic (
     );
 
 endmodule
+

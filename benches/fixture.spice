@@ -57,3 +57,8 @@ catest atest 0 10p
 ctrigger trigger 0 10f
 cover over 0 10f
 .ends
+
+* The trigger comparator rests low, and its hysteresis loop can hold the operating-point search in the other
+* state, so every deck with the fixture starts the search from the idle comparator. The same start for the
+* overload comparator made the search fail at slow_cold in the transfer bench, so it has none.
+.nodeset v(xbench.xdut.xtrigger.hit)=0

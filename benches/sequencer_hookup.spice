@@ -16,21 +16,18 @@ adigital [rst_n trigger over read_done test_mode] [d_rst_n d_trigger d_over d_re
 aanalog [d_valid d_cell d_lost d_pileup d_overload d_sample_a d_sample_b d_bleed_a d_bleed_b d_select_b
 + d_atest_en d_csa_reset d_csa_fast d_strobe d_tester_read] [valid cell lost pileup overload sample_a sample_b
 + bleed_a bleed_b select_b atest_en csa_reset csa_fast strobe read_done] from_logic
-xlogic d_clk d_trigger d_rst_n d_over d_read_done d_test_mode d_valid d_cell d_lost d_pileup d_overload
-+ d_sample_a d_sample_b d_bleed_a d_bleed_b d_select_b d_atest_en d_csa_reset d_csa_fast d_strobe d_tester_read
-+ chain_logic
-.include $ROOT/build/chain_logic.spice
 .model to_logic adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
 * 5 ns edges, as a core-supply driver into the wire to the level shifters; 1 ns edges stalled the
 * timestep at the release of a hold cell.
 .model from_logic dac_bridge out_low=0 out_high={vddd} t_rise=5n t_fall=5n
 
-* START IN RESET
+* CELLS TRACKING AT THE START
 * The logic's flops start at 0 and take their reset state only after time zero, and a cell in hold has no DC
-* path on its hold node. The operating point is therefore taken with the control pins at the state that the sequencer holds while
-* rst_n is low: both cells tracking, CSA in reset and fast mode.
+* path on its hold node. The operating point is therefore taken with both cells tracking, as the sequencer
+* holds them while rst_n is low. The deck adds the logic itself: benches/settled_start.spice, or the chip's
+* own start-up in the startup bench.
 .ic v(xbench.sample_a_pin)={vddd} v(xbench.sample_b_pin)={vddd} v(xbench.bleed_a_pin)={vddd}
-+ v(xbench.bleed_b_pin)={vddd} v(xbench.csa_reset_pin)={vddd} v(xbench.csa_fast_pin)={vddd}
++ v(xbench.bleed_b_pin)={vddd}
 
 * LOADS OF THE LOGIC PINS
 cvalid valid 0 20f

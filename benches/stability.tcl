@@ -307,19 +307,17 @@ proc spice_number {text} {
 
 # One deck, one operating point: ac, then the leakage that the detector applied at that point.
 # Writes one loop table for each probe.
-proc run_deck {tag subckt side new loop leakage} {
-    global env root states points_per_decade design_files
-    set folder $env(SIGNOFF_DIR)
-    set deck [file join $folder $tag.sp]
-    set log [file join $folder $tag.log]
-
+# The channel around a block: the kit header, the netlists, the fixture and the control pins of one state.
+# subckt is a broken copy of one block, defined first so that it takes the place of the original.
+proc channel_text {title subckt state leakage} {
+    global env root states design_files
     set fixture [string map [list {$ROOT} $root] [read [set handle [open [file join $root benches fixture.spice]]]]]
     close $handle
 
-    set text "stability: $tag\n.include $env(SIGNOFF_HEADER)\n"
+    set text "$title\n.include $env(SIGNOFF_HEADER)\n"
     # The channel's operating point is reached only by the transient op, which stalls without gear.
     append text ".option method=gear reltol=1e-4\n\n"
-    append text "* BROKEN LOOP\n$subckt\n"
+    if {$subckt ne ""} { append text "* BROKEN LOOP\n$subckt\n" }
     append text ".include $env(SIGNOFF_NETLIST)\n"
     foreach name $design_files {
         append text ".include [file join $root design $name.spice]\n"
@@ -327,10 +325,91 @@ proc run_deck {tag subckt side new loop leakage} {
     append text "\n$fixture\n"
     append text "xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast\n"
     append text "+ vdda vddd fixture ileak=$leakage\n\n"
-    dict for {pin level} [dict get $states [dict get $loop state]] {
+    dict for {pin level} [dict get $states $state] {
         append text "v$pin $pin 0 [expr {$level ? "{vddd}" : 0}]\n"
     }
-    append text "\n"
+    return "$text\n"
+}
+
+# SETTLED START
+# At slow_cold the search for a broken loop's operating point failed in some decks and not in others, though a
+# 0 V break leaves the DC solution as it is. Each tracking deck therefore starts from every node voltage of
+# the unbroken channel at the same leakage, solved once and kept for the other loops. The unbroken channel at
+# 10 pA lost its own search there too, so the other leakages start from the solution at 1 nA.
+set settled {}
+proc settled_nodesets {leakage} {
+    global env settled
+    if {[dict exists $settled $leakage]} { return [dict get $settled $leakage] }
+    set start [expr {$leakage eq "1n" ? "" : [settled_nodesets 1n]}]
+    set folder $env(SIGNOFF_DIR)
+    set tag settled_$leakage
+    set deck [file join $folder $tag.sp]
+    set log [file join $folder $tag.log]
+    set raw [file join $folder $tag.raw]
+    file delete $raw
+    set text [channel_text "stability: unbroken channel at $leakage" "" track $leakage]
+    append text $start
+    append text ".control\nop\nset filetype=ascii\nwrite $raw\n.endc\n.end\n"
+    write_file $deck $text
+    if {[catch {exec ngspice -b $deck > $log 2> $log.err} message]} {
+        error "ngspice failed on $tag ($message), see $log"
+    }
+    set nodesets ""
+    foreach {name value} [raw_node_voltages $raw] {
+        append nodesets ".nodeset v($name)=$value\n"
+    }
+    if {$nodesets eq ""} { error "no node voltages in $raw" }
+    dict set settled $leakage $nodesets
+    return $nodesets
+}
+
+# Node voltages from an ASCII raw file of one operating point, as name value pairs.
+proc raw_node_voltages {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set handle [open $path]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set names {}
+    set section ""
+    set values {}
+    foreach line $lines {
+        if {[regexp {^Variables:} $line]} { set section variables; continue }
+        if {[regexp {^Values:} $line]} { set section values; continue }
+        if {$section eq "variables"} {
+            if {[regexp {^\s+(\d+)\s+(\S+)\s+(\S+)} $line -> index name type]} {
+                lappend names [list $name $type]
+            }
+        } elseif {$section eq "values"} {
+            foreach word $line {
+                if {[string is double -strict $word]} { lappend values $word }
+            }
+        }
+    }
+    # the first value of the row is its index
+    set values [lrange $values 1 end]
+    if {[llength $values] != [llength $names]} {
+        error "$path: [llength $names] variables and [llength $values] values"
+    }
+    set pairs {}
+    foreach entry $names value $values {
+        lassign $entry name type
+        if {$type ne "voltage" || ![regexp {^v\((.+)\)$} $name -> node] || [string match *#* $node]} { continue }
+        lappend pairs $node $value
+    }
+    return $pairs
+}
+
+proc run_deck {tag subckt side new loop leakage} {
+    global env root points_per_decade
+    set folder $env(SIGNOFF_DIR)
+    set deck [file join $folder $tag.sp]
+    set log [file join $folder $tag.log]
+
+    set state [dict get $loop state]
+    set text [channel_text "stability: $tag" $subckt $state $leakage]
+    if {$state eq "track"} {
+        append text "* start of the operating-point search\n[settled_nodesets $leakage]\n"
+    }
 
     lassign [dict get $loop sweep] start stop
     set decades [expr {round(log10($stop / $start))}]

@@ -2,19 +2,20 @@ ginger-peak test mode: three tester steps on inject through Cinj, read from cell
 .include $ROOT/design/ginger_peak.spice
 .include $ROOT/benches/fixture.spice
 
-* STEPS OF 40, 300 AND 600 MV: 2, 15 AND 30 FC AT 260, 280 AND 300 US
-* The sequencer takes events from 250 us after rst_n rises, once the CSA has settled.
-xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
-+ vdda vddd fixture ileak=1n inject_at=260u inject_gap=20u inject1=40m inject2=300m inject3=600m
+* STEPS OF 40, 300 AND 600 MV: 2, 15 AND 30 FC AT 10, 30 AND 50 US
+* The channel starts settled, and the sequencer takes events from 5 us after rst_n rises.
+xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_held csa_held
++ vdda vddd fixture ileak=1n inject_at=10u inject_gap=20u inject1=40m inject2=300m inject3=600m
 
 * RESET AND LOGIC
 vreset rst_n 0 pwl(0 0 2u 0 2.001u {vddd})
 vtest_mode test_mode 0 {vddd}
 .include $ROOT/benches/sequencer_hookup.spice
+.include $ROOT/benches/settled_start.spice
 
 .control
 save out atest strobe cell v.xbench.xdetector.vsense#branch
-tran 20n 306u
+tran 20n 56u
 meas tran leakage find i(v.xbench.xdetector.vsense) at=1u
 let leakage_na = leakage * 1e9
 echo "leakage_na = $&leakage_na"

@@ -19,13 +19,11 @@ vatest_en atest_en 0 0
 vcsa_reset csa_reset 0 0
 vcsa_fast csa_fast 0 0
 
-* The comparator rests low. Its hysteresis loop can hold the operating-point search in the other state, so
-* the search starts from the idle comparator.
-.nodeset v(xbench.xdut.xtrigger.hit)=0
-
 .control
 save trigger vddd xbench.xdut.xtrigger.fast
-tran 2n 12u
+* A 5 ns step limit halves the run against 2 ns, which gave the same 1 fC delay within 0.1 ns and the same
+* 30 fC high time within 1 ns (scratch runs of mismatch sample 3 at typical over commit fc3af4f).
+tran 5n 12u
 let half = v(vddd)[0] / 2
 
 * 1 FC

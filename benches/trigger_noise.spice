@@ -36,9 +36,6 @@ vatest_en atest_en 0 0
 vcsa_reset csa_reset 0 0
 vcsa_fast csa_fast 0 0
 
-* The comparator rests low, so the operating-point search starts from the idle comparator.
-.nodeset v(xbench.xdut.xtrigger.hit)=0
-
 .control
 * TARGET FROM .NOISE
 noise v(xbench.xdut.xtrigger.fast) iq dec 20 100 1g

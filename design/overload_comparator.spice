@@ -21,8 +21,13 @@ xm7 hit vbp vdda vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 
 * LEVEL SELECT
 * The reference device sees the trip tap while the output is low and the release tap while it is high.
+* The release switch has an inverter of its own. Driven from csa_return, the comparator's hysteresis loop ran
+* through the net that enables the CSA's return, and at slow_cold the operating-point search failed at 1 and
+* 5 nA of leakage.
 xst ref hitb vtrip vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsr ref csa_return vrelease vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsr ref sel vrelease vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi4n sel hitb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xi4p sel hitb vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * OUTPUTS
 xi1n hitb hit vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

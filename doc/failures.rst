@@ -393,3 +393,46 @@ the shunt in that deck alone), trigger_hysteresis 1.450 mV at slow_cold, trigger
 flags_spacing 0 at fast_hot, and every stability row at typical (csa 78.6 deg, shaper 53.6, hold 71.1,
 leakage loop 78.1, trigger 72.8). The whole sign-off has not been run with the shunt. The baseline bench at slow_cold still loses its operating point
 with the shunt, so its stretch row has no figure there and is listed in the pending list.
+
+Operating point lost through the overload comparator's hysteresis
+-----------------------------------------------------------------
+
+In the clean-clone run of commit fc3af4f, the stability bench at slow_cold found no operating point for the
+CSA loop at 1 nA (gmin stepping, source stepping and the transient operating point all failed) and ran into
+signoff's 30 minute limit, and the baseline bench at slow_cold found none at 5 nA. Scratch operating points
+of the stability deck at slow_cold (on the working tree over fc3af4f) converged in about 30 s with the
+comparator's output to the CSA replaced by a 0 V source, with its release switch held off, or with that
+switch driven by an inverter of its own; nodesets on the compensation gate (1.55 and 1.75 V) and on the
+comparator's decision node did not help. The release switch took its gate from csa_return, so the
+comparator's hysteresis loop ran through the net that enables the CSA's return. It now has an inverter of
+its own. With that alone the stability bench at slow_cold still lost the operating point of the shaper's
+first loop in one scratch run and of the leakage loop at 1 nA in another. Both converged once the search
+started from the idle state of both comparators, whose hysteresis loops are latches, and the fixture now sets
+that start for every deck (the trigger bench alone had it before). The shaper's second loop and the unbroken
+channel at 10 pA still lost their search at slow_cold with that start. The stability bench now solves the
+unbroken channel at 1 nA first, starts its solutions at 10 pA and 5 nA from that one, and starts every
+tracking loop's search from the unbroken solution at its leakage: in a single-bench run at slow_cold on the
+working tree every loop then found its operating point in 4 to 6 s, the hold loop in 48 s, and all five
+stability rows were met (csa 77.1 deg, shaper 55.5, hold 70.8, leakage loop 80.2, trigger 72.2).
+
+Channel benches that spent their time in start-up
+-------------------------------------------------
+
+The same clean-clone run took 51 minutes for the channel's spec step on 8 cores, against 30 for the whole of
+CI. signoff starts the runs in the order of the rows that use them, so the event-flag rows, last in the
+configuration, started after 23 minutes, and the overload and spacing benches then ran 17 and more than 18
+minutes at slow_cold. Every bench with the sequencer in the loop spent 250 us in the chip's start-up before
+its first event. These benches now start from the settled operating point with the CSA's reset and fast pins
+held low, and the sequencer's start-up windows set to a few cycles (benches/settled_start.spice), so their
+events come 250 us earlier; the startup bench alone keeps the chip's start-up. That bench now ends at
+500 us in place of 1.46 ms, and checks that its baseline at 489 us is within 1 mV of the settled run's.
+
+Timestep stop at the release of the CSA reset
+---------------------------------------------
+
+In the same run the spacing bench at typical stopped with a timestep too small at 12.0004 us, as the
+sequencer released the CSA's reset. A scratch copy of that run stopped at the same point with the 1e15 ohm
+node shunt, and ran on to 16 us, where the scratch runs ended, without it or with a 1e14 ohm shunt. The spacing bench now starts settled and
+no longer releases the reset; the startup bench still does, and ran through at every corner (see the
+sign-off run named in the README).
+

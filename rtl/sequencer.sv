@@ -4,7 +4,15 @@ module sequencer #(
     parameter int HOLD_GUARD_CYCLES = 5,
     parameter int QUIET_CYCLES      = 40,
     parameter int RECOVER_CYCLES    = 25,
-    parameter int OVER_TAIL_CYCLES  = 100
+    parameter int OVER_TAIL_CYCLES  = 100,
+    // Start-up windows, counted from rst_n: csa_reset, then csa_fast, then the
+    // first event taken. The CSA keeps its fast integrator on for about 130 us
+    // after csa_fast falls, and events in that time read low, so triggers are
+    // ignored until 250 us after rst_n. Each must exceed SYNC_CYCLES, they must
+    // rise in this order, and ARM_CYCLES must fit the 12-bit start-up counter.
+    parameter int RESET_CYCLES      = 100,
+    parameter int FAST_CYCLES       = 500,
+    parameter int ARM_CYCLES        = 2500
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -31,13 +39,6 @@ module sequencer #(
     localparam logic [1:0] TRACK = 2'b11;
     localparam logic [1:0] PEAK  = 2'b10;
     localparam logic [1:0] HOLD  = 2'b00;
-
-    localparam int RESET_CYCLES   = 100;
-    localparam int FAST_CYCLES    = 500;
-
-    // The CSA keeps its fast integrator on for about 130 us after csa_fast falls, and
-    // events in that time read low, so triggers are ignored until 250 us after rst_n.
-    localparam int ARM_CYCLES     = 2500;
 
     // The reset synchroniser takes two cycles after rst_n rises, so the start-up
     // counter stops that much earlier to keep both windows referred to rst_n.

@@ -105,5 +105,26 @@ expect_break "pin off the net" s1 load {xm2:g} error
 expect_break "pin unknown" out load {xm3:q} error
 expect_break "every device moved" s1 drive {xa1 xr1 c1} error
 
+# NODE VOLTAGES OF AN OPERATING POINT
+# An ASCII raw file that ngspice wrote for 1 V across a divider of 1k, 1k and a subcircuit of 1k and 1k; the
+# short copy loses its last value line.
+proc expect_voltages {name wanted} {
+    set code [catch {raw_node_voltages [file join $::root tests cases stability_$name.raw]} result]
+    if {$wanted eq "error"} {
+        verdict [expr {$code != 0}] "raw $name" "wanted an error, got: $result"
+        return
+    }
+    set ok [expr {$code == 0 && [llength $result] == [llength $wanted]}]
+    if {$ok} {
+        foreach {node value} $result {want_node want_value} $wanted {
+            if {$node ne $want_node || abs($value - $want_value) > 1e-9} { set ok 0 }
+        }
+    }
+    verdict $ok "raw $name" "wanted $wanted, got $result"
+}
+expect_voltages op {a 1.0 b 0.4 c 0.2}
+expect_voltages op_short error
+expect_voltages missing error
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

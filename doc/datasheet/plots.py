@@ -157,7 +157,7 @@ def chain(run, run_name, out):
     hold_a, hold_b = "v(xbench.xdut.xpeak.xcella_hold)", "v(xbench.xdut.xpeak.xcellb_hold)"
     flags = ["v(valid)", "v(cell)", "v(lost)", "v(pileup)"]
     columns = read_columns(corner_folder(run, "chain", "typical") / "chain.dat", ["time", "v(out)", hold_a, hold_b, *flags])
-    shown = [index for index, t in enumerate(columns["time"]) if t >= 255e-6]
+    shown = [index for index, t in enumerate(columns["time"]) if t >= 5e-6]
     if not shown:
         raise DatasheetError("chain.dat ends before the events")
     time_us = [columns["time"][index] * 1e6 for index in shown]
@@ -167,7 +167,7 @@ def chain(run, run_name, out):
                                ("v(out)", "out", "black")):
         analog.plot(time_us, [columns[name][index] for index in shown], color=colour, label=text, linewidth=1)
     analog.set_ylabel("V")
-    analog.set_title("Chain at typical: 2, 30, 15 and 10 fC at 260, 270, 275 and 285 us")
+    analog.set_title("Chain at typical: 2, 30, 15 and 10 fC at 10, 20, 25 and 35 us")
     analog.legend(fontsize=8, loc="upper right")
     analog.grid(alpha=0.3)
     top = max(max(columns[name]) for name in flags) or 1.0

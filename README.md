@@ -282,7 +282,11 @@ virtual environment under build/ on first use, and stops with a message when a f
 is missing from the run.
 
 The benches with the sequencer in the loop run its synthesised gates on XSPICE's event-driven primitives,
-and `make rtl` writes that netlist with Yosys from the same RTL. Co-simulating the RTL in Icarus through
+and `make rtl` writes that netlist with Yosys from the same RTL. Only the startup bench runs the chip's own
+start-up (build/chain_logic.spice). The others start from the channel's settled operating point with the
+CSA's csa_reset and csa_fast pins held low, and run build/settled_logic.spice, the same sequencer with
+start-up windows of a few cycles, through benches/settled_start.spice. Their first event comes 10 us after
+the start in place of 260 us, so the chain bench simulates 46 us in place of 296 us. Co-simulating the RTL in Icarus through
 ngspice's d_cosim was tried first: it forced a timepoint at every clock edge, ran at about 25 s for each
 microsecond of the channel and reported time reversal after rejected steps (doc/failures.rst).
 
