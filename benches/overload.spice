@@ -30,9 +30,10 @@ vtest_mode test_mode 0 0
 
 .control
 save out strobe pileup overload lost over xbench.xdut.csa_out v.xbench.xdetector.vsense#branch
-* A 50 ns step limit, against the chain bench's 20 ns, nearly halves the run; the isolated levels read within
-* 0.2 mV of a 20 ns run.
-tran 50n 458u
+* A 100 ns step limit reads every event within 0.1 mV of a 50 ns limit, with the same recovery and the same
+* comparator times (typical, the clean-clone run of commit 8c75292 against a single-bench run), in about half
+* the time.
+tran 100n 458u
 meas tran leakage find i(v.xbench.xdetector.vsense) at=1u
 let leakage_na = leakage * 1e9
 echo "leakage_na = $&leakage_na"

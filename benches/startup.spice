@@ -4,6 +4,10 @@ ginger-peak startup: supplies from zero, reset as the chip gives it, then a 15 f
 
 .param powerup=1 event=490u
 
+* With the configuration's 1e15 ohm node shunt, the settled reference below stopped with a timestep too small
+* at 30.0004 us at typical, as the sequencer released the CSA's reset; with 1e14 ohm (30 fA at 3 V) it runs on.
+.option rshunt=1e14
+
 xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast
 + vdda vddd fixture ileak=1n ramp={powerup}
 

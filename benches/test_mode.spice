@@ -2,6 +2,10 @@ ginger-peak test mode: three tester steps on inject through Cinj, read from cell
 .include $ROOT/design/ginger_peak.spice
 .include $ROOT/benches/fixture.spice
 
+* At slow_cold this deck's operating-point search failed with gmin stepped down by two at a time (the
+* configuration's choice) and converged with steps of 1.5.
+.option gminfactor=1.5
+
 * STEPS OF 40, 300 AND 600 MV: 2, 15 AND 30 FC AT 10, 30 AND 50 US
 * The channel starts settled, and the sequencer takes events from 5 us after rst_n rises.
 xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_held csa_held

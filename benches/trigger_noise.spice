@@ -2,6 +2,10 @@ ginger-peak trigger noise: events near threshold with seeded noise as large as .
 .include $ROOT/design/ginger_peak.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/leakage_check.spice
+
+* With the configuration's 1e15 ohm node shunt, the transient stopped with a timestep too small at the first
+* event (2 us) at typical and slow_cold; with 1e14 ohm (30 fA at 3 V) it runs on.
+.option rshunt=1e14
 .param sigma=1m
 
 xbench in trigger over out atest sample_a sample_b bleed_a bleed_b select_b atest_en csa_reset csa_fast

@@ -407,13 +407,25 @@ comparator's decision node did not help. The release switch took its gate from c
 comparator's hysteresis loop ran through the net that enables the CSA's return. It now has an inverter of
 its own. With that alone the stability bench at slow_cold still lost the operating point of the shaper's
 first loop in one scratch run and of the leakage loop at 1 nA in another. Both converged once the search
-started from the idle state of both comparators, whose hysteresis loops are latches, and the fixture now sets
-that start for every deck (the trigger bench alone had it before). The shaper's second loop and the unbroken
-channel at 10 pA still lost their search at slow_cold with that start. The stability bench now solves the
-unbroken channel at 1 nA first, starts its solutions at 10 pA and 5 nA from that one, and starts every
-tracking loop's search from the unbroken solution at its leakage: in a single-bench run at slow_cold on the
-working tree every loop then found its operating point in 4 to 6 s, the hold loop in 48 s, and all five
+started from the idle state of both comparators, whose hysteresis loops are latches, but the shaper's second
+loop and the unbroken channel at 10 pA still lost their search with that start. The stability bench now
+solves the unbroken channel at 1 nA first, starts its solutions at 10 pA and 5 nA from that one, and starts
+every tracking loop's search from the unbroken solution at its leakage: in a single-bench run at slow_cold on
+the working tree every loop then found its operating point in 4 to 6 s, the hold loop in 48 s, and all five
 stability rows were met (csa 77.1 deg, shaper 55.5, hold 70.8, leakage loop 80.2, trigger 72.2).
+
+A sign-off run of that working tree, with the idle start of both comparators in the fixture, then lost the
+operating point at slow_cold in nine other benches (transfer, shaping, pileup, noise, piled, trigger,
+hysteresis, csa_margins, test_mode), each falling back to the transient operating point after minutes. On
+the transfer bench's first operating point at slow_cold (scratch copies of that run): the design as built
+failed with both starts and with none, and converged with the trigger's start alone; the earlier comparator,
+with the release switch on csa_return, converged with no start; with gmin stepped down by a factor of two in
+place of ten, the design as built converged with no start and with the trigger's start, and failed with the
+overload comparator's start. The search is that sensitive to its path. The configuration now steps gmin by
+two (``gminfactor=2`` in its spice options), the fixture starts only the trigger comparator idle, and the
+baseline bench's operating point at 5 nA and slow_cold, which no start had mended, converged in a scratch
+copy with the factor of two alone. The clean-clone run named in the README shows whether every bench finds
+its operating point at every corner.
 
 Channel benches that spent their time in start-up
 -------------------------------------------------
@@ -433,6 +445,19 @@ Timestep stop at the release of the CSA reset
 In the same run the spacing bench at typical stopped with a timestep too small at 12.0004 us, as the
 sequencer released the CSA's reset. A scratch copy of that run stopped at the same point with the 1e15 ohm
 node shunt, and ran on to 16 us, where the scratch runs ended, without it or with a 1e14 ohm shunt. The spacing bench now starts settled and
-no longer releases the reset; the startup bench still does, and ran through at every corner (see the
-sign-off run named in the README).
+no longer releases the reset; the startup bench still does. In the clean-clone run of commit 8c75292 the
+startup bench's settled reference at typical stopped the same way at 30.0004 us, where the sequencer
+released the reset, and so did a scratch copy of that reference alone; with a 1e14 ohm shunt (30 fA at 3 V)
+or none it ran on, while 10 ns bridge edges in place of 5 ns did not help. The same run's trigger-noise
+bench stopped at its first event (2 us) at typical and slow_cold, and its scratch copies behaved alike:
+stopped with 1e15 ohm, ran on with 1e14 ohm or none. Both decks now set a 1e14 ohm shunt of their own, and
+single-bench runs of both met their rows at every corner (startup 54.1 to 71.3 us; trigger_noise_1fc 0).
+
+Operating point of the test-mode bench at slow_cold
+---------------------------------------------------
+
+In the same run the test-mode bench found no operating point at slow_cold with gmin stepped by two. Scratch
+copies of its operating point converged with steps of 1.5 or 3, and not with the trigger comparator's idle
+start removed or with a 1e14 ohm shunt. The deck now steps gmin by 1.5, and a single-bench run met its three
+rows at every corner (20.64 to 20.70 mV/fC).
 
