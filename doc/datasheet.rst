@@ -130,8 +130,8 @@ after 30 fC (the trigger_release row) and less for smaller events.
 
 After an event beyond the CSA's linear range (above about 60 fC, or a pile of smaller ones) the overload
 comparator trips and a 4 nA return brings the CSA output back at about 40 mV/us until it is well inside its
-linear range. Events in that time, and for 10 us after it, carry the overload flag. In the overload bench 15 fC read unflagged and right from 40 us after 100 fC at typical and fast_hot
-(the clean-clone run of commit e1f0d5e), against a goal of 100 us.
+linear range. Events in that time, and for 10 us after it, carry the overload flag. In the overload bench 15 fC read unflagged and right from 40 us after 100 fC at every corner
+(the clean-clone run of commit aee1520), against a goal of 100 us.
 
 The mean signal current must stay under the Krummenacher return current, near 14 kcps of 4.8 fC at
 typical. Above it the CSA output climbs step by step until the overload comparator trips, so events are
@@ -171,7 +171,7 @@ Electrical characteristics
 
 .. generated run: written by doc/datasheet/generate.py from a sign-off run, do not edit
 
-These figures come from run 399e7f4, made outside CI on 8 cores (the peak detector's own run is on 7a059aa, with the same circuits and layout), which is ``signoff run signoff/ginger_peak.toml`` and ``signoff run signoff/peak_detector.toml``, with the noise breakdown from ``make noise-breakdown CORNER=typical``.
+These figures come from run aee1520, the clean-clone CI run on 8 cores (the noise breakdown is from commit 8c75292, whose noise bench and circuits are the same), which is ``signoff run signoff/ginger_peak.toml`` and ``signoff run signoff/peak_detector.toml``, with the noise breakdown from ``make noise-breakdown CORNER=typical``.
 
 .. end of generated run
 
@@ -204,40 +204,47 @@ function_typical, typical only                  4        4       4       at leas
 function_corners                                4        4       4       at least 4    -      schematic, extracted peak detector  met
 gain_typical, typical only                      20.28    20.28   20.28   19 to 21      mV/fC  schematic, extracted peak detector  met
 gain_corners                                    18.51    20.28   22.47   17 to 23      mV/fC  schematic, extracted peak detector  met
-nonlinearity                                    0.0479   0.1315  0.1927  at most 1     %      schematic, extracted peak detector  met
-peaking_time                                    0.8863   0.9926  1.135   0.8 to 1.2    us     schematic, extracted peak detector  met
-enc                                             170.6    170.8   175     at most 250   e-     schematic, extracted peak detector  met
-enc_stretch                                     170.6    170.8   175     at most 150   e-     schematic, extracted peak detector  stretch, unmet
+nonlinearity                                    0.0446   0.1307  0.208   at most 1     %      schematic, extracted peak detector  met
+peaking_time                                    0.8904   0.9947  1.137   0.8 to 1.2    us     schematic, extracted peak detector  met
+enc                                             170.5    170.8   175     at most 250   e-     schematic, extracted peak detector  met
+enc_stretch                                     170.5    170.8   175     at most 150   e-     schematic, extracted peak detector  stretch, unmet
 droop, 85 C                                     0.012    0.048   0.104   at most 2     mV     schematic, extracted peak detector  met
-pileup                                          0.07817  0.2633  0.3002  at most 2     %      schematic, extracted peak detector  met
-cell_match, 16 mismatch samples at typical      0.287    1.549   2.895   at most 8     mV     schematic, extracted peak detector  met
-power, typical only                             2.353    2.353   2.353   at most 2.5   mW     schematic, extracted peak detector  met
+pileup                                          0.07783  0.2642  0.3002  at most 2     %      schematic, extracted peak detector  met
+cell_match, 16 mismatch samples at typical      0.132    1.261   3.355   at most 8     mV     schematic, extracted peak detector  met
+power, typical only                             2.38     2.38    2.38    at most 2.5   mW     schematic, extracted peak detector  met
 baseline_shift                                  0        0       0       at most 5     mV     schematic, extracted peak detector  stretch, met
-csa_stability                                   59.78    62.28   65.79   at least 45   deg    schematic                           met
-shaper_stability                                51.56    53.64   55.47   at least 45   deg    schematic                           met
+csa_stability                                   77.12    78.64   80.32   at least 45   deg    schematic                           met
+shaper_stability                                51.56    53.64   55.46   at least 45   deg    schematic                           met
 hold_stability                                  70.25    71.1    71.1    at least 45   deg    schematic                           met
 leakage_loop_stability                          69.6     78.11   80.18   at least 45   deg    schematic                           met
-startup                                         53.88    53.88   71.34   at most 1000  us     schematic, extracted peak detector  met
-model_agreement, typical only                   0.637    0.637   0.637   at most 2     %      model                               met
+startup                                         54.11    54.11   71.34   at most 1000  us     schematic, extracted peak detector  met
+model_agreement, typical only                   0.622    0.622   0.622   at most 2     %      model                               met
 sequencer_bench, typical only                   0        0       0       at most 0     -      RTL and model                       met
 sequencer_reset, typical only                   0        0       0       at most 0     -      RTL                                 met
 flow_violations, typical only                   0        0       0       at most 0     -      routed layout                       met
 flow_setup_slack, typical only                  58.91    58.91   58.91   at least 0    ns     routed layout                       met
-flow_hold_slack, typical only                   0.1144   0.1144  0.1144  at least 0    ns     routed layout                       met
+flow_hold_slack, typical only                   0.1148   0.1148  0.1148  at least 0    ns     routed layout                       met
+flags_overload                                  0        0       0       at most 0     -      schematic, extracted peak detector  met
+overload_recovery                               40       40      40      at most 100   us     schematic, extracted peak detector  stretch, met
+flags_spacing                                   0        0       0       at most 0     -      schematic, extracted peak detector  met
+recover_settle                                  1.211    1.808   1.808   at most 2.15  us     extracted                           met
+trigger_noise_1fc                               0        0       0       at most 0     -      schematic, extracted peak detector  met
+trigger_noise_near_threshold                    5        6       6       at most 0     -      schematic, extracted peak detector  unmet
 trigger_one_fc, 16 mismatch samples at typical  0        0       0       at most 0     -      schematic, extracted peak detector  met
 second_event_pileup, typical only               1        1       1       at least 1    -      schematic, extracted peak detector  met
 second_event_other_cell, typical only           3        3       3       exactly 3     -      schematic, extracted peak detector  met
 release_lost, typical only                      1        1       1       at least 1    -      schematic, extracted peak detector  met
 release_no_stale, typical only                  2        2       2       exactly 2     -      schematic, extracted peak detector  met
-piled_event                                     0.4148   0.4427  0.5357  at most 2     %      schematic, extracted peak detector  met
-csa_headroom                                    152      171.4   181.8   at least 150  mV     schematic, extracted peak detector  met
+piled_event                                     0.4427   0.4427  0.5748  at most 2     %      schematic, extracted peak detector  met
+csa_headroom                                    152.1    171.4   181.8   at least 150  mV     schematic, extracted peak detector  met
 trigger_one_edge                                1        1       1       exactly 1     -      schematic, extracted peak detector  met
-trigger_release                                 0.4499   0.5736  0.6929  at most 0.9   us     schematic, extracted peak detector  met
-trigger_hysteresis                              1.45     1.657   1.759   at most 2     mV     schematic, extracted peak detector  met
-trigger_stability                               72.3     72.84   73.65   at least 45   deg    schematic                           met
-test_mode_gain                                  20.63    20.66   20.7    17 to 23      mV/fC  schematic, extracted peak detector  met
+trigger_release                                 0.4501   0.5734  0.6928  at most 0.9   us     schematic, extracted peak detector  met
+trigger_hysteresis                              1.449    1.656   1.758   at most 2     mV     schematic, extracted peak detector  met
+trigger_stability                               72.24    72.76   73.53   at least 45   deg    schematic                           met
+test_mode_gain                                  20.64    20.66   20.7    17 to 23      mV/fC  schematic, extracted peak detector  met
 test_mode_cell_a                                0        0       0       at most 0     -      schematic, extracted peak detector  met
 test_mode_atest                                 0        0       0.0001  at most 1     mV     schematic, extracted peak detector  met
+sequencer_directed, typical only                0        0       0       at most 0     -      RTL                                 met
 model_gain, typical only                        20.26    20.26   20.26   19 to 21      mV/fC  model                               met
 droop (block alone), 85 C                       0.058    0.058   0.06    at most 2     mV     extracted                           met
 ==============================================  =======  ======  ======  ============  =====  ==================================  ==============
@@ -303,7 +310,7 @@ buffered level of the cell shown, so it sits above them by the follower's gate-s
 
 .. generated details: written by doc/datasheet/generate.py from a sign-off run, do not edit
 
-For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.3 and 201.9 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.1, 675.2, 336.7 and 224.0 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run 399e7f4, made outside CI on 8 cores (the peak detector's own run is on 7a059aa, with the same circuits and layout).
+For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.4 and 202.0 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.0, 675.3, 336.6 and 223.8 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run aee1520, the clean-clone CI run on 8 cores (the noise breakdown is from commit 8c75292, whose noise bench and circuits are the same).
 
 .. end of generated details
 

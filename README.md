@@ -66,7 +66,7 @@ stand in signoff/pending with their reasons.
 
 <!-- generated results: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
 
-These figures come from run 399e7f4, made outside CI on 8 cores (the peak detector's own run is on 7a059aa, with the same circuits and layout), which is `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml`, with the noise breakdown from `make noise-breakdown CORNER=typical`.
+These figures come from run aee1520, the clean-clone CI run on 8 cores (the noise breakdown is from commit 8c75292, whose noise bench and circuits are the same), which is `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml`, with the noise breakdown from `make noise-breakdown CORNER=typical`.
 
 | row | limit | unit | typical | min to max | source | status |
 |---|---|---|---|---|---|---|
@@ -74,40 +74,47 @@ These figures come from run 399e7f4, made outside CI on 8 cores (the peak detect
 | function_corners | at least 4 |  | 4 | 4 | schematic, extracted peak detector | met |
 | gain_typical, typical only | 19 to 21 | mV/fC | 20.28 | 20.28 | schematic, extracted peak detector | met |
 | gain_corners | 17 to 23 | mV/fC | 20.28 | 18.51 to 22.47 | schematic, extracted peak detector | met |
-| nonlinearity | at most 1 | % | 0.1315 | 0.0479 to 0.1927 | schematic, extracted peak detector | met |
-| peaking_time | 0.8 to 1.2 | us | 0.9926 | 0.8863 to 1.135 | schematic, extracted peak detector | met |
-| enc | at most 250 | e- | 170.8 | 170.6 to 175 | schematic, extracted peak detector | met |
-| enc_stretch | at most 150 | e- | 170.8 | 170.6 to 175 | schematic, extracted peak detector | stretch, unmet |
+| nonlinearity | at most 1 | % | 0.1307 | 0.0446 to 0.208 | schematic, extracted peak detector | met |
+| peaking_time | 0.8 to 1.2 | us | 0.9947 | 0.8904 to 1.137 | schematic, extracted peak detector | met |
+| enc | at most 250 | e- | 170.8 | 170.5 to 175 | schematic, extracted peak detector | met |
+| enc_stretch | at most 150 | e- | 170.8 | 170.5 to 175 | schematic, extracted peak detector | stretch, unmet |
 | droop, 85 C | at most 2 | mV | 0.048 | 0.012 to 0.104 | schematic, extracted peak detector | met |
-| pileup | at most 2 | % | 0.2633 | 0.07817 to 0.3002 | schematic, extracted peak detector | met |
-| cell_match, 16 mismatch samples at typical | at most 8 | mV | 1.549 | 0.287 to 2.895 | schematic, extracted peak detector | met |
-| power, typical only | at most 2.5 | mW | 2.353 | 2.353 | schematic, extracted peak detector | met |
+| pileup | at most 2 | % | 0.2642 | 0.07783 to 0.3002 | schematic, extracted peak detector | met |
+| cell_match, 16 mismatch samples at typical | at most 8 | mV | 1.261 | 0.132 to 3.355 | schematic, extracted peak detector | met |
+| power, typical only | at most 2.5 | mW | 2.38 | 2.38 | schematic, extracted peak detector | met |
 | baseline_shift | at most 5 | mV | 0 | 0 | schematic, extracted peak detector | stretch, met |
-| csa_stability | at least 45 | deg | 62.28 | 59.78 to 65.79 | schematic | met |
-| shaper_stability | at least 45 | deg | 53.64 | 51.56 to 55.47 | schematic | met |
+| csa_stability | at least 45 | deg | 78.64 | 77.12 to 80.32 | schematic | met |
+| shaper_stability | at least 45 | deg | 53.64 | 51.56 to 55.46 | schematic | met |
 | hold_stability | at least 45 | deg | 71.1 | 70.25 to 71.1 | schematic | met |
 | leakage_loop_stability | at least 45 | deg | 78.11 | 69.6 to 80.18 | schematic | met |
-| startup | at most 1000 | us | 53.88 | 53.88 to 71.34 | schematic, extracted peak detector | met |
-| model_agreement, typical only | at most 2 | % | 0.637 | 0.637 | model | met |
+| startup | at most 1000 | us | 54.11 | 54.11 to 71.34 | schematic, extracted peak detector | met |
+| model_agreement, typical only | at most 2 | % | 0.622 | 0.622 | model | met |
 | sequencer_bench, typical only | at most 0 |  | 0 | 0 | RTL and model | met |
 | sequencer_reset, typical only | at most 0 |  | 0 | 0 | RTL | met |
 | flow_violations, typical only | at most 0 |  | 0 | 0 | routed layout | met |
 | flow_setup_slack, typical only | at least 0 | ns | 58.91 | 58.91 | routed layout | met |
-| flow_hold_slack, typical only | at least 0 | ns | 0.1144 | 0.1144 | routed layout | met |
+| flow_hold_slack, typical only | at least 0 | ns | 0.1148 | 0.1148 | routed layout | met |
+| flags_overload | at most 0 |  | 0 | 0 | schematic, extracted peak detector | met |
+| overload_recovery | at most 100 | us | 40 | 40 | schematic, extracted peak detector | stretch, met |
+| flags_spacing | at most 0 |  | 0 | 0 | schematic, extracted peak detector | met |
+| recover_settle | at most 2.15 | us | 1.808 | 1.211 to 1.808 | extracted | met |
+| trigger_noise_1fc | at most 0 |  | 0 | 0 | schematic, extracted peak detector | met |
+| trigger_noise_near_threshold | at most 0 |  | 6 | 5 to 6 | schematic, extracted peak detector | unmet |
 | trigger_one_fc, 16 mismatch samples at typical | at most 0 |  | 0 | 0 | schematic, extracted peak detector | met |
 | second_event_pileup, typical only | at least 1 |  | 1 | 1 | schematic, extracted peak detector | met |
 | second_event_other_cell, typical only | exactly 3 |  | 3 | 3 | schematic, extracted peak detector | met |
 | release_lost, typical only | at least 1 |  | 1 | 1 | schematic, extracted peak detector | met |
 | release_no_stale, typical only | exactly 2 |  | 2 | 2 | schematic, extracted peak detector | met |
-| piled_event | at most 2 | % | 0.4427 | 0.4148 to 0.5357 | schematic, extracted peak detector | met |
-| csa_headroom | at least 150 | mV | 171.4 | 152 to 181.8 | schematic, extracted peak detector | met |
+| piled_event | at most 2 | % | 0.4427 | 0.4427 to 0.5748 | schematic, extracted peak detector | met |
+| csa_headroom | at least 150 | mV | 171.4 | 152.1 to 181.8 | schematic, extracted peak detector | met |
 | trigger_one_edge | exactly 1 |  | 1 | 1 | schematic, extracted peak detector | met |
-| trigger_release | at most 0.9 | us | 0.5736 | 0.4499 to 0.6929 | schematic, extracted peak detector | met |
-| trigger_hysteresis | at most 2 | mV | 1.657 | 1.45 to 1.759 | schematic, extracted peak detector | met |
-| trigger_stability | at least 45 | deg | 72.84 | 72.3 to 73.65 | schematic | met |
-| test_mode_gain | 17 to 23 | mV/fC | 20.66 | 20.63 to 20.7 | schematic, extracted peak detector | met |
+| trigger_release | at most 0.9 | us | 0.5734 | 0.4501 to 0.6928 | schematic, extracted peak detector | met |
+| trigger_hysteresis | at most 2 | mV | 1.656 | 1.449 to 1.758 | schematic, extracted peak detector | met |
+| trigger_stability | at least 45 | deg | 72.76 | 72.24 to 73.53 | schematic | met |
+| test_mode_gain | 17 to 23 | mV/fC | 20.66 | 20.64 to 20.7 | schematic, extracted peak detector | met |
 | test_mode_cell_a | at most 0 |  | 0 | 0 | schematic, extracted peak detector | met |
 | test_mode_atest | at most 1 | mV | 0 | 0 to 0.0001 | schematic, extracted peak detector | met |
+| sequencer_directed, typical only | at most 0 |  | 0 | 0 | RTL | met |
 | model_gain, typical only | 19 to 21 | mV/fC | 20.26 | 20.26 | model | met |
 | droop (block alone), 85 C | at most 2 | mV | 0.058 | 0.058 to 0.06 | extracted | met |
 
@@ -115,46 +122,21 @@ These figures come from run 399e7f4, made outside CI on 8 cores (the peak detect
 
 <!-- generated details: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
 
-For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.3 and 201.9 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.1, 675.2, 336.7 and 224.0 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run 399e7f4, made outside CI on 8 cores (the peak detector's own run is on 7a059aa, with the same circuits and layout).
+For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.4 and 202.0 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.0, 675.3, 336.6 and 223.8 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run aee1520, the clean-clone CI run on 8 cores (the noise breakdown is from commit 8c75292, whose noise bench and circuits are the same).
 
 <!-- end of generated details -->
 
-In run 399e7f4 the channel's spec step passed 37 of 37 items in 22 minutes on 8 cores (145 core-minutes for
-the whole run), and its faults check failed on the logic fault alone: under that patch the sequencer's
-directed test stopped the bench before it printed any figure, and signoff takes a row with no figure as an
-error rather than a failure. Commit 7a059aa lets the bench print its counts under a fault, and the patched
-sequencer then gave failures = 112 (a scratch run of the bench's command on a patched copy). The peak
-detector's run ended SIGNOFF PASS.
+CI's `.ci/run` on a clean clone of commit aee1520 ended with 13 passed and 0 failed. The channel's
+configuration ended SIGNOFF OPEN: its spec step passed 42 of 43 items, and the one that failed,
+trigger_noise_near_threshold, stands in signoff/pending. The peak detector's ended SIGNOFF PASS. Every planted
+fault was caught (4 of 4 in the channel, 1 of 1 in the peak detector).
 
-CI's `.ci/run` on a clean clone of commit 51b8abb ended with 12 passed and 0 failed, and SIGNOFF PASS for
-both configurations, with every planted fault caught (3 of 3 in the channel, 1 of 1 in the peak detector).
-Its spec/values.csv files equal those of run 399e7f4 line for line. It took 24 minutes on 8 cores, 148
-core-minutes in all.
-
-The table above is that of the channel before its event flags. The event flags are built but not yet
-signed off. The clean-clone run of commit e1f0d5e (`.ci/run`, on 8 cores shared with other simulations)
-failed its spec step after 53.5 minutes, and these are its new rows:
-
-| row | limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| flags_overload | at most 0 | 0 | no figure (past the 30 minute run limit) | 0 |
-| overload_recovery (goal) | at most 100 us | 40 us | no figure | 40 us |
-| flags_spacing | at most 0 | 0 | no figure (past the 30 minute run limit) | 0 |
-| recover_settle | at most 2.15 us | 1.81 us | 1.21 us | 1.66 us |
-| trigger_noise_1fc | at most 0 | no figure (timestep too small) | no figure | 0 |
-| trigger_noise_near_threshold | at most 0 | no figure | no figure | 5 (pending) |
-| sequencer_directed | at most 0 | 0 | | |
-| sequencer_bench | at most 0 | 0 | | |
-| model_agreement | at most 2 % | 0.619 % | | |
-| power | at most 2.5 mW | 2.380 mW | | |
-
-The same run gave no figure for peaking_time at slow_cold, startup at fast_hot, trigger_hysteresis at
-slow_cold and trigger_noise at typical (ngspice stopped with a timestep too small), nor for the stability
-rows, whose bench did not yet include the overload comparator's netlist. With a 1e15 ohm shunt on every
-node and the stability bench mended, single-bench runs of commit d5cc489 met each of those at the corner
-that had failed, and at slow_cold flags_overload 0 (recovery 40 us) and flags_spacing 0, in about 18 minutes
-each on their own. The whole sign-off has not been run since. doc/failures.rst has the notes, and
-signoff/pending the rows that stay open.
+That run took 34 minutes on this machine's 8 cores: 29.5 for the channel's spec step, 3.5 for its faults,
+1 for the peak detector and seconds for the own tests. That is over the 30 minutes that CI aims at. Its simulations
+used 225 core-minutes, so on 2 cores it would take about two hours. The largest shares, in core-minutes over
+all corners and samples, went to spacing (28), overload (21), trigger (20), match (18), startup (17) and
+transfer (15). The clean-clone run of commit fc3af4f, before the channel benches started settled, took 57
+minutes on the same machine while it also ran other simulations, and its spec step failed.
 
 Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from .noise at
@@ -195,8 +177,8 @@ shaped pulse, with the pedestal read once the read buffer has settled. It fits t
 20 fC with the transfer bench's controls, and prints agreement_pct and the model's own gain. No parameter
 comes from the 20 fC channel run. The model's trigger release level holds the comparator's slower release
 as well as its hysteresis, so the hysteresis row and bench, not the model, judge the comparator. The
-model's defaults are the typical fit, and the sequencer bench uses them. In run 399e7f4 the model bench printed
-agreement_pct = 0.637 and gain_mv_per_fc = 20.263 at typical, and CI's runs printed the same.
+model's defaults are the typical fit, and the sequencer bench uses them. In the clean-clone run of commit
+aee1520 the model bench printed agreement_pct = 0.622 and gain_mv_per_fc = 20.264 at typical.
 
 ## Sequencer
 
