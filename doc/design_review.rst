@@ -239,7 +239,7 @@ the layout of both blocks as tiles), and the table says so.
        after the hold and goes to the other cell with no flag.
      - serious
      - HOLD_GUARD: an edge within 5 cycles after a hold sets pileup on the cell that held.
-     - Directed test cases at g = 4 and 5 cycles after the hold (``sequencer_directed``: 0 failures). On transistors with the logic, own row ``flags_spacing``: small-first pairs 2.1 and 2.4 us apart flag the first cell, and 2.6 us apart read it unflagged and right; no silent error at any corner in the clean-clone run of commit aee1520. The model's pairs record in doc/model_records.rst shows no silent error from 0.2 to 8 us.
+     - Directed test cases at g = 4 and 5 cycles after the hold (``sequencer_directed``: 0 failures). On transistors with the logic, own row ``flags_spacing``: small-first pairs 2.1 and 2.4 us apart flag the first cell, and 2.6 us apart read it unflagged and right; no silent error at any corner in the clean-clone run of commit acb5628. The model's pairs record in doc/model_records.rst shows no silent error from 0.2 to 8 us.
    * - H2
      - An event 2.3 to 3.5 us after another rides its tail with no flag.
      - serious
@@ -258,7 +258,7 @@ the layout of both blocks as tiles), and the table says so.
      - serious
      - Overload comparator on the CSA output and an overload bit on the cell; an extra return current that
        flows only while the comparator is high.
-     - Own row ``flags_overload`` (events 10 to 400 us after 100 fC): no silent error and recovery in 40 us at every corner in the clean-clone run of commit aee1520.
+     - Own row ``flags_overload`` (events 10 to 400 us after 100 fC): no silent error and recovery in 40 us at every corner in the clean-clone run of commit acb5628.
    * - H5
      - The trim's nominal sits at code 1 of 0 to 3, so the crossings used both ends.
      - minor
@@ -270,7 +270,7 @@ the layout of both blocks as tiles), and the table says so.
      - serious
      - A bench with seeded noise of the size that .noise gives at the comparator input, and events near
        threshold.
-     - Own rows ``trigger_noise_1fc`` and ``trigger_noise_near_threshold``. 1 fC gave one edge per event at every corner in the clean-clone run of commit aee1520. 0.6 fC gives no edge without noise and at most one of six with it (6, 6 and 5 of 6 missed at typical, slow_cold and fast_hot there), so that row stands in the pending list with three recorded attempts and doc/failures.rst.
+     - Own rows ``trigger_noise_1fc`` and ``trigger_noise_near_threshold``. 1 fC gave one edge per event at every corner in the clean-clone run of commit acb5628. 0.6 fC gives no edge without noise and at most one of six with it (6, 6 and 5 of 6 missed at typical, slow_cold and fast_hot there), so that row stands in the pending list with three recorded attempts and doc/failures.rst.
    * - H7
      - test_mode_gain reads 20.63 to 20.70 mV/fC while the gain for detector charge spreads 18.51 to 22.47.
      - minor
@@ -324,14 +324,14 @@ Review of the plan for flags, the second peaking time and the drawn CSA
      - serious
      - RECOVER_CYCLES covers the bleed from the largest held level plus the trigger's latency, in test mode
        too.
-     - RECOVER_CYCLES raised to 25 after the recover bench found 1.81 us of bleed from 1.61 V at typical. Own row ``recover_settle`` against 2.15 us: 1.81 us at typical, 1.21 us at slow_cold (1.07 V held) and 1.66 us at fast_hot in the clean-clone run of commit aee1520. Directed cases at 24 and 25 cycles, also in test mode.
+     - RECOVER_CYCLES raised to 25 after the recover bench found 1.81 us of bleed from 1.61 V at typical. Own row ``recover_settle`` against 2.15 us: 1.81 us at typical, 1.21 us at slow_cold (1.07 V held) and 1.66 us at fast_hot in the clean-clone run of commit acb5628. Directed cases at 24 and 25 cycles, also in test mode.
    * - J2
      - A return path that acts above the overload level by a device's knee still conducts inside the linear
        range; one that stops at the level leaves the CSA there for Is.
      - serious
      - The extra return current is switched by the overload comparator, whose wide hysteresis lets it run
        until the CSA is well inside its linear range; events up to 10 us after it stops are marked overloaded.
-     - The return (4 nA, about 40 mV/us) runs only while the comparator is high, from its trip to its release, and ``flags_overload`` holds events after 100 fC to 12 mV or a flag at every corner in the clean-clone run of commit aee1520.
+     - The return (4 nA, about 40 mV/us) runs only while the comparator is high, from its trip to its release, and ``flags_overload`` holds events after 100 fC to 12 mV or a flag at every corner in the clean-clone run of commit acb5628.
    * - J3
      - ptime and the trim would miss a new passive pole's capacitor.
      - serious
@@ -343,10 +343,10 @@ Review of the plan for flags, the second peaking time and the drawn CSA
      - Each bench's minutes measured first; sweeps on the model.
      - Each new bench was timed alone before it went in. The benches with the logic now start from the
        settled channel, the event-flag rows come first among the own rows (signoff starts runs in row
-       order), and the overload deck runs at a 100 ns step limit. Not met yet: the clean-clone run of commit aee1520 took 34 minutes on 8
-       cores (29.5 in the channel's spec step, 225 core-minutes), against 30.
+       order), and the overload deck runs at a 100 ns step limit. Not met yet: the clean-clone run of commit acb5628 took 39 minutes on 8
+       cores (32 in the channel's spec step, 245 core-minutes), against 30.
    * - J5
      - 15 fC on +0.5 V of piled charge reaches +0.64 V, over a 0.6 V level, so a right read is flagged.
      - minor
      - The level follows the CSA baseline at about +0.65 V, and the comparator being high is the flag's cause.
-     - The trip and release taps hang from vref on a string of its own resistor. On the model's typical fit the trip is +0.672 V and the release +0.359 V. ``csa_headroom`` 152.1 mV worst at slow_cold in the clean-clone run of commit aee1520.
+     - The trip and release taps hang from vref on a string of its own resistor. On the model's typical fit the trip is +0.672 V and the release +0.359 V. ``csa_headroom`` 152.1 mV worst at slow_cold in the clean-clone run of commit acb5628.

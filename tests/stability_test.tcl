@@ -106,10 +106,24 @@ expect_break "pin unknown" out load {xm3:q} error
 expect_break "every device moved" s1 drive {xa1 xr1 c1} error
 
 # NODE VOLTAGES OF AN OPERATING POINT
-# An ASCII raw file that ngspice wrote for 1 V across a divider of 1k, 1k and a subcircuit of 1k and 1k; the
-# short copy loses its last value line.
+# ngspice writes the ASCII raw file of tests/cases/stability_op.sp into a scratch folder, and the short copy
+# loses its last value line, as a file cut off while written.
+set scratch [file join $root build stability_test]
+file mkdir $scratch
+foreach name {op op_short} { file delete [file join $scratch stability_$name.raw] }
+set env(SPICE_ASCIIRAWFILE) 1
+if {[catch {exec ngspice -b -D rawfile=[file join $scratch stability_op.raw] [file join $root tests cases stability_op.sp]} message]} {
+    verdict 0 "raw file" "ngspice failed: $message"
+} else {
+    set handle [open [file join $scratch stability_op.raw]]
+    set lines [split [string trimright [read $handle]] "\n"]
+    close $handle
+    set handle [open [file join $scratch stability_op_short.raw] w]
+    puts -nonewline $handle [join [lrange $lines 0 end-1] "\n"]
+    close $handle
+}
 proc expect_voltages {name wanted} {
-    set code [catch {raw_node_voltages [file join $::root tests cases stability_$name.raw]} result]
+    set code [catch {raw_node_voltages [file join $::scratch stability_$name.raw]} result]
     if {$wanted eq "error"} {
         verdict [expr {$code != 0}] "raw $name" "wanted an error, got: $result"
         return
