@@ -31,9 +31,9 @@ Pins
 
 The channel's pins, the analog cell and the sequencer together:
 
-=========================  ====  =======  =========================================================
+=========================  ====  =======  ============================================================
 pin                        dir   domain   use
-=========================  ====  =======  =========================================================
+=========================  ====  =======  ============================================================
 in                         in    analog   pixel anode, electrons flow in and leakage flows out
 inject                     in    analog   tester step into Cinj (50 fF), 20 mV of step for each fC
 ibias                      in    analog   10 uA master bias current from the chip reference
@@ -42,9 +42,9 @@ vth                        in    analog   trigger threshold, 11 mV under vbl for
 out                        out   analog   held level through the source follower
 atest                      out   analog   the same level on the test pad while test_mode is set
 clk                        in    vddd     sequencer clock, 10 MHz
-rst_n                      in    vddd     reset, active low
+rst_n                      in    vddd     reset, active low, low until 10 us after vdda and vddd are up
 read_done                  in    vddd     readout of the shown cell finished, two clock cycles or more
-test_mode                  in    vddd     static test mode
+test_mode                  in    vddd     static test mode, set while rst_n is low
 ptrim0, ptrim1             in    vddd     static peaking-time trim, set once at test
 valid                      out   vddd     a held level is shown at out
 read_cell                  out   vddd     the cell shown at out (high for cell B)
@@ -54,7 +54,7 @@ overload                   out   vddd     the level shown at out was taken while
 vdda                       in    supply   analog supply, 2.7 to 3.6 V
 vddd                       in    supply   logic supply, 1.08 to 1.32 V
 vss                        in    supply   common ground
-=========================  ====  =======  =========================================================
+=========================  ====  =======  ============================================================
 
 Inside the channel the two cells meet on vddd signals: trigger and over from the analog cell, and sample_a,
 sample_b, bleed_a, bleed_b, select_b, atest_en, csa_reset and csa_fast from the sequencer. Level shifters
@@ -85,7 +85,10 @@ Operation
 ---------
 
 While rst_n is low, and for 50 us after it rises, the sequencer holds the CSA in reset and fast-settle
-mode. Both hold cells then track the shaper output and cell A is the active cell.
+mode. Both hold cells then track the shaper output and cell A is the active cell. rst_n must stay low until
+at least 10 us after vdda and vddd are up, as in the startup bench. Released 1 us after a 1 us supply ramp,
+the channel fails to start at slow_cold: the CSA does not settle, and events are read flagged or on a moved
+baseline.
 
 A normal event runs as follows:
 
@@ -96,10 +99,16 @@ A normal event runs as follows:
 - out shows the oldest held cell, and read_cell tells which one it is.
 - The reader samples out and then pulses read_done for at least two clock cycles. That cell returns to
   tracking, and out shows the next held cell if there is one.
+- out, pileup and overload are final 0.5 us (HOLD_GUARD_CYCLES) after valid rises, and after read_cell
+  changes, so they are sampled no sooner. Sampled as valid rises, pileup can still be low for a level that
+  carries the next pulse.
 
-Every held level that may be wrong leaves the channel with a flag. pileup and overload belong to the cell,
-are shown while that cell is at out, and clear when it is read. lost covers the events since the last read.
-read_done is ignored while valid is low.
+Every held level that may be wrong leaves the channel with a flag. This holds at a steady detector
+leakage. A step of the leakage from 10 pA to 5 nA fails it: the step itself can be held as an event, and
+until the compensation has followed, levels are read on a moved baseline without a flag, or events give no
+edge and are not counted as lost. pileup and overload belong to the cell, are shown while that cell is at
+out, and clear when it is read. lost covers the events since the last read. read_done is ignored while
+valid is low.
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +159,15 @@ peaking time nearest 1 us at 27 C and then measures it at the corner's own tempe
 Test mode
 ---------
 
-With test_mode set, the sequencer uses only cell A, atest_en is asserted and atest follows out. A falling
-step on inject then puts charge through the on-chip 50 fF Cinj in place of the detector, 1 fC for each
-20 mV of step. ``make test-mode CORNER=typical`` runs the whole channel on transistors with steps of 2, 15
-and 30 fC and prints the gain and linearity derived from the three readouts (benches/test_mode.py). Because
-Cinj and Cf are both MIM capacitors and track, so test mode measures the channel behind the Cinj/Cf ratio
-and not its gain for detector charge. The test-mode gain moves far less over the corners than the gain for
-detector charge (the rows test_mode_gain, test_mode_cell_a and test_mode_atest below).
+test_mode is set while rst_n is low. With test_mode set, the sequencer then uses only cell A, atest_en is
+asserted and atest follows out. Raised later, after an odd number of held events, the first event in test
+mode is held in cell B. In test mode a falling step on inject puts charge through the on-chip 50 fF Cinj in
+place of the detector, 1 fC for each 20 mV of step. ``make test-mode CORNER=typical`` runs the whole
+channel on transistors with steps of 2, 15 and 30 fC and prints the gain and linearity derived from the
+three readouts (benches/test_mode.py). Cinj and Cf are both MIM capacitors and track, so test mode measures
+the channel behind the Cinj/Cf ratio and not its gain for detector charge. The test-mode gain moves far
+less over the corners than the gain for detector charge (the rows test_mode_gain, test_mode_cell_a and
+test_mode_atest below).
 
 Model
 -----
@@ -192,7 +203,9 @@ figure:
 - model means the real-number model of the channel.
 
 ENC is an estimate from ``.noise`` at the shaper output, because ngspice has no periodic noise analysis and
-its devices are silent in transient. Stretch rows gate nothing and are printed as met or unmet all the
+its devices are silent in transient. gain_typical, gain_corners and nonlinearity are measured on cell A,
+because the transfer bench holds every charge there. baseline_shift compares the settled baselines at
+10 pA and 5 nA, not a step between them. Stretch rows gate nothing and are printed as met or unmet all the
 same.
 
 .. generated characteristics: written by doc/datasheet/generate.py from a sign-off run, do not edit

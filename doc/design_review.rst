@@ -350,3 +350,9 @@ Review of the plan for flags, the second peaking time and the drawn CSA
      - minor
      - The level follows the CSA baseline at about +0.65 V, and the comparator being high is the flag's cause.
      - The trip and release taps hang from vref on a string of its own resistor. On the model's typical fit the trip is +0.672 V and the release +0.359 V. ``csa_headroom`` 152.1 mV worst at slow_cold in the clean-clone run of commit acb5628.
+   * - J6
+     - Documents omitted when rst_n may rise, out and flags are final, and test_mode may change, claimed flags
+       under leakage steps, and left transfer's cell unnamed.
+     - minor
+     - Statements in the README and datasheet.
+     - Scratch runs outside CI, no bench.

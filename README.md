@@ -60,9 +60,11 @@ The table is written by doc/datasheet/generate.py (`make datasheet`) from the sp
 max are taken over the corners and samples that each row asks for. The source column tells where a figure
 comes from. The channel's benches simulate the extracted peak detector with the other blocks as schematics
 (signoff's own table calls them schematic, because most blocks are). The stability bench breaks loops in
-copies of the schematic subcircuits, so hold_stability is on the schematic hold cell. The sequencer's rows
-come from the RTL, alone or around the model, and the flow rows from the routed layout. Rows marked pending
-stand in signoff/pending with their reasons.
+copies of the schematic subcircuits, so hold_stability is on the schematic hold cell. gain_typical,
+gain_corners and nonlinearity are measured on cell A, because the transfer bench holds every charge there.
+baseline_shift compares the settled baselines at 10 pA and 5 nA, not a step between them. The sequencer's
+rows come from the RTL, alone or around the model, and the flow rows from the routed layout. Rows marked
+pending stand in signoff/pending with their reasons.
 
 <!-- generated results: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
 
@@ -185,11 +187,14 @@ acb5628 the model bench printed agreement_pct = 0.622 and gain_mv_per_fc = 20.26
 ## Sequencer
 
 rtl/sequencer.sv runs on vddd at 10 MHz. After rst_n rises it holds csa_reset for 10 us and csa_fast for
-50 us, and takes events from 250 us. A trigger edge puts the active cell into peak mode, and 20 cycles later
-(2.3 us after the charge) it holds, valid rises and the other cell becomes active. The mux shows the oldest
-held cell, and a read_done of two cycles or more returns it to tracking for 25 cycles. The trigger, the
-overload comparator's output and read_done each pass a two-flop synchroniser. With test_mode set only cell
-A is used and atest follows out.
+50 us, and takes events from 250 us. rst_n must stay low until at least 10 us after vdda and vddd are up, as
+in the startup bench. Released 1 us after a 1 us supply ramp, the channel fails to start at slow_cold: the
+CSA does not settle, and events are read flagged or on a moved baseline. A trigger edge puts the active cell
+into peak mode, and 20 cycles later (2.3 us after the charge) it holds, valid rises and the other cell
+becomes active. The mux shows the oldest held cell, and a read_done of two cycles or more returns it to
+tracking for 25 cycles. The trigger, the overload comparator's output and read_done each pass a two-flop
+synchroniser. With test_mode set while rst_n is low, only cell A is used and atest follows out (Test mode
+below).
 
 - tests/sequencer_test.sv is the directed Icarus test of the logic alone (`make sequencer-test`): each flag
   window on both sides of its boundary, reads around an edge, test mode, overload cases, and the reset test
@@ -208,16 +213,23 @@ A is used and atest follows out.
 
 ## Event flags
 
-The channel never shows a level that may be wrong without a flag. pileup and overload belong to the cell
-that holds the level, are shown while that cell is on the mux, and clear when it is read. lost covers the
-events since the last read. The windows are parameters of rtl/sequencer.sv, counted in 100 ns clock cycles
-from the synchronised trigger edge, which comes 0.25 to 0.35 us after the charge.
+The channel never shows a level that may be wrong without a flag. This holds at a steady detector leakage. A
+step of the leakage from 10 pA to 5 nA fails it: the step itself can be held as an event, and until the
+compensation has followed, levels are read on a moved baseline without a flag, or events give no edge and
+are not counted as lost. pileup and overload belong to the cell that holds the level, are shown while that
+cell is on the mux, and clear when it is read. lost covers the events since the last read. The windows are
+parameters of rtl/sequencer.sv, counted in 100 ns clock cycles from the synchronised trigger edge, which
+comes 0.25 to 0.35 us after the charge.
 
 | flag | meaning | set when |
 |---|---|---|
 | pileup | the level shown may carry another event's charge | an edge falls in the cell's peak window (PEAK_CYCLES, 20); an edge comes within HOLD_GUARD_CYCLES (5) after the cell went to hold, because the new pulse may already have raised it; the cell takes an event whose edge came within QUIET_CYCLES (40, 4 us) of the previous edge, because the new pulse rides the tail of the last |
 | overload | the level shown was taken while the CSA was beyond its linear range, or while its return path acted | the overload comparator was high, or fell less than OVER_TAIL_CYCLES (100, 10 us) before, in any cycle from the cell's edge to its hold |
 | lost | an event since the last read found no cell able to take it | an edge finds both cells holding, or the free cell within RECOVER_CYCLES (25, 2.5 us) of its release, while it bleeds back to the baseline |
+
+out, pileup and overload are final 0.5 us (HOLD_GUARD_CYCLES) after valid rises, and after read_cell
+changes, so they are sampled no sooner. Sampled as valid rises, pileup can still be low for a level that
+carries the next pulse.
 
 Two events closer than the trigger's resolving time give one edge and are read as one event, with no flag.
 That merge window is the time the first pulse keeps the trigger high: under 0.9 us after 30 fC (the
@@ -231,11 +243,13 @@ and are neither read nor counted as lost.
 
 ## Test mode
 
-With test_mode set, a tester steps the inject pin down by 20 mV for each femtocoulomb, and the step reaches
-the input through the on-chip 50 fF Cinj. The bench benches/test_mode.spice runs the whole channel on
-transistors with the sequencer in the loop, with steps of 2, 15 and 30 fC 20 us apart, and
-benches/test_mode.py derives the gain and linearity from the three readouts at out and checks that atest
-follows out and that only cell A is read. `make test-mode CORNER=typical` runs it and prints both.
+test_mode is set while rst_n is low. Raised later, after an odd number of held events, the first event in
+test mode is held in cell B. With test_mode set, a tester steps the inject pin down by 20 mV for each
+femtocoulomb, and the step reaches the input through the on-chip 50 fF Cinj. The bench
+benches/test_mode.spice runs the whole channel on transistors with the sequencer in the loop, with steps of
+2, 15 and 30 fC 20 us apart, and benches/test_mode.py derives the gain and linearity from the three readouts
+at out and checks that atest follows out and that only cell A is read. `make test-mode CORNER=typical` runs
+it and prints both.
 
 ## Sign-off
 
