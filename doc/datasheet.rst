@@ -140,7 +140,7 @@ after 30 fC (the trigger_release row) and less for smaller events.
 After an event beyond the CSA's linear range (above about 60 fC, or a pile of smaller ones) the overload
 comparator trips and a 4 nA return brings the CSA output back at about 40 mV/us until it is well inside its
 linear range. Events in that time, and for 10 us after it, carry the overload flag. In the overload bench 15 fC read unflagged and right from 40 us after 100 fC at every corner
-(the clean-clone run of commit acb5628), against a goal of 100 us.
+(the clean-clone run of commit 583703b), against a goal of 100 us.
 
 The mean signal current must stay under the Krummenacher return current, near 14 kcps of 4.8 fC at
 typical. Above it the CSA output climbs step by step until the overload comparator trips, so events are
@@ -182,7 +182,7 @@ Electrical characteristics
 
 .. generated run: written by doc/datasheet/generate.py from a sign-off run, do not edit
 
-These figures come from run acb5628, the clean-clone CI run on 8 cores (the noise breakdown is from commit 8c75292, whose noise bench and circuits are the same), which is ``signoff run signoff/ginger_peak.toml`` and ``signoff run signoff/peak_detector.toml``, with the noise breakdown from ``make noise-breakdown CORNER=typical``.
+These figures come from run 583703b, the clean-clone CI run on 8 cores, which is ``signoff run signoff/ginger_peak.toml`` and ``signoff run signoff/peak_detector.toml``, with the noise breakdown from ``make noise-breakdown CORNER=typical``.
 
 .. end of generated run
 
@@ -323,7 +323,7 @@ buffered level of the cell shown, so it sits above them by the follower's gate-s
 
 .. generated details: written by doc/datasheet/generate.py from a sign-off run, do not edit
 
-For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.4 and 202.0 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.0, 675.3, 336.6 and 223.8 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run acb5628, the clean-clone CI run on 8 cores (the noise breakdown is from commit 8c75292, whose noise bench and circuits are the same).
+For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.4 and 202.0 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.0, 675.3, 336.6 and 223.8 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run 583703b, the clean-clone CI run on 8 cores.
 
 .. end of generated details
 

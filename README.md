@@ -68,7 +68,7 @@ pending stand in signoff/pending with their reasons.
 
 <!-- generated results: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
 
-These figures come from run acb5628, the clean-clone CI run on 8 cores (the noise breakdown is from commit 8c75292, whose noise bench and circuits are the same), which is `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml`, with the noise breakdown from `make noise-breakdown CORNER=typical`.
+These figures come from run 583703b, the clean-clone CI run on 8 cores, which is `signoff run signoff/ginger_peak.toml` and `signoff run signoff/peak_detector.toml`, with the noise breakdown from `make noise-breakdown CORNER=typical`.
 
 | row | limit | unit | typical | min to max | source | status |
 |---|---|---|---|---|---|---|
@@ -124,23 +124,25 @@ These figures come from run acb5628, the clean-clone CI run on 8 cores (the nois
 
 <!-- generated details: written by doc/datasheet/generate.py from a sign-off run, do not edit -->
 
-For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.4 and 202.0 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.0, 675.3, 336.6 and 223.8 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run acb5628, the clean-clone CI run on 8 cores (the noise breakdown is from commit 8c75292, whose noise bench and circuits are the same).
+For 2, 30, 15 and 10 fC the chain bench read 42.1, 610.1, 304.4 and 202.0 mV at typical; 39.1, 557.2, 279.7 and 184.7 mV at slow_cold; 45.0, 675.3, 336.6 and 223.8 mV at fast_hot above the baseline. The shaping bench chose trim code 1 at typical, 0 at slow_cold and 3 at fast_hot. Both come from run 583703b, the clean-clone CI run on 8 cores.
 
 <!-- end of generated details -->
 
-CI's `.ci/run` on a clean clone of commit acb5628 ended with 13 passed and 0 failed. The channel's
-configuration ended SIGNOFF OPEN: its spec step passed 42 of 43 items, and the one that failed,
-trigger_noise_near_threshold, stands in signoff/pending. The peak detector's ended SIGNOFF PASS. Every planted
-fault was caught (4 of 4 in the channel, 1 of 1 in the peak detector).
+CI's `.ci/run` on a clean clone of commit 583703b, beside the locked files as in CI, ended with 13 passed
+and 0 failed. Both configurations passed their lock check. The channel's configuration ended SIGNOFF OPEN:
+its spec step passed 42 of 43 items, and the one that failed, trigger_noise_near_threshold, stands in
+signoff/pending. The peak detector's ended SIGNOFF PASS. Every planted fault was caught (4 of 4 in the
+channel, 1 of 1 in the peak detector). Its table and details are the ones above, and equal those of the
+clean-clone run of commit acb5628.
 
-That run took 39 minutes on this machine's 8 cores: 32 for the channel's spec step, 4 for its faults, 1 for
-the peak detector and seconds for the own tests. It does not meet the 30 minutes that CI aims at. Its
-simulations used 245 core-minutes, so on 2 cores it would take about two hours, at the limit of 120 minutes.
-The largest shares, in core-minutes over all corners and samples, went to spacing (29), overload (23), match
-(22), trigger (21), startup (19) and transfer (17). The clean-clone run of commit aee1520, with the same
-benches and circuits, took 34 minutes and printed the same table. The clean-clone run of commit fc3af4f,
-before the channel benches started settled, took 57 minutes on the same machine while it also ran other
-simulations, and its spec step failed.
+That run took 36 minutes on this machine's 8 cores: 31 for the channel's spec step, 4.5 for its faults, 1
+for the peak detector and seconds for the own tests. It does not meet the 30 minutes that CI aims at. Its
+140 simulation runs used 255 core-minutes (each run from its command file to its log's last write), over
+the budget of 180. On 2 cores that is more than 120 minutes of simulation, so CI would not pass there within
+120 minutes (an estimate, CI was not run on 2 cores). The longest run, spacing at slow_cold, took
+15.2 minutes, over the budget of 8. The largest shares, in core-minutes over all corners and samples, went
+to spacing (28.7), overload (23.1), startup (20.5), match (20.4), trigger (18.5) and the channel's planted
+faults (19.7 in all).
 
 Each figure is held against each corner's own run: typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -20 C,
 passives wcs) and fast_hot (ff, 3.6 V, 85 C, passives bcs). The noise figure is an estimate from .noise at
@@ -182,7 +184,7 @@ shaped pulse, with the pedestal read once the read buffer has settled. It fits t
 comes from the 20 fC channel run. The model's trigger release level holds the comparator's slower release
 as well as its hysteresis, so the hysteresis row and bench, not the model, judge the comparator. The
 model's defaults are the typical fit, and the sequencer bench uses them. In the clean-clone run of commit
-acb5628 the model bench printed agreement_pct = 0.622 and gain_mv_per_fc = 20.264 at typical.
+583703b the model bench printed agreement_pct = 0.622 and gain_mv_per_fc = 20.264 at typical.
 
 ## Sequencer
 
